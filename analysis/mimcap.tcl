@@ -34,9 +34,9 @@ proc mimcap::generator {{path ""}} {
     return $values
 }
 
-# Area and perimeter terms of the model cmim_core at the typical corner, in
-# fF/um^2 and fF/um. The cap_cmim subcircuit hands the model w and l in um.
-proc mimcap::model {{corners ""} {library ""}} {
+# Area and perimeter terms of the model cmim_core at a cap corner (typ, bcs or wcs),
+# in fF/um^2 and fF/um. The cap_cmim subcircuit hands the model w and l in um.
+proc mimcap::model {{corners ""} {library ""} {corner typ}} {
     if {$corners eq ""} {
         set corners [tech ngspice models cornerCAP.lib]
     }
@@ -62,16 +62,27 @@ proc mimcap::model {{corners ""} {library ""}} {
 
     set area [dict get $terms cj]
     if {![is_number $area]} {
-        set found [lib_param [read_text $corners "cap corner file"] cap_typ $area]
+        set found [lib_param [read_text $corners "cap corner file"] cap_$corner $area]
         if {$found eq ""} {
-            error "$corners: cap_typ sets no $area"
+            error "$corners: cap_$corner sets no $area"
         }
-        set area $found
+        set area [product $found]
     }
     if {![is_number $area] || $area <= 0} {
         error "cmim_core area term reads '$area', not a positive number"
     }
     return [dict create carea [expr {$area * 1e15}] cperi [expr {[dict get $terms cjsw] * 1e15}]]
+}
+
+# a corner value such as 0.9*1.5E-15, or the text unchanged
+proc mimcap::product {text} {
+    set factors [split [string map {" " ""} $text] *]
+    foreach factor $factors {
+        if {![is_number $factor]} {
+            return $text
+        }
+    }
+    return [tcl::mathop::* {*}$factors]
 }
 
 proc mimcap::check_side {limits name value} {

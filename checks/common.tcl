@@ -38,7 +38,9 @@ proc ::common::lib_param {text section name} {
         } elseif {[regexp -nocase {^\s*\.endl\M} $line]} {
             set inside 0
         } elseif {$inside} {
-            regexp -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)" $line -> value
+            if {[regexp -nocase "^\\s*\\.param\\s+$name\\s*=(\[^\$;\]*)" $line -> found]} {
+                set value [string trim $found]
+            }
         }
     }
     return $value

@@ -58,6 +58,10 @@ test common-4.2 {a section without the .param and a missing section give nothing
     list [common::lib_param $library res_typ rsh_rhigh] [common::lib_param $library res_bcs rsh_rppd]
 } -result {{} {}}
 
+test common-4.3 {a value with spaces is read whole, up to its comment} -body {
+    common::lib_param ".lib cap_bcs\n.param cap_carea = 0.9 * 1.5E-15 \$ scaled\n.endl cap_bcs\n" cap_bcs cap_carea
+} -result {0.9 * 1.5E-15}
+
 # command lines
 test common-5.1 {given values replace the defaults and the rest stay} -body {
     common::options {-l 6 -w 4} {-w -l -counts} {-w -l} {-counts {1 2 4} -l 2}

@@ -32,6 +32,17 @@ test mimcap-1.2 {the model's area term from the typical corner and its own perim
     list [near 1.5 [dict get $terms carea]] [near 0.04 [dict get $terms cperi]]
 } -result {1 1}
 
+test mimcap-1.3 {the area term at bcs and wcs is 0.9 and 1.1 times the typical one, the edge term unchanged} -body {
+    set low [mimcap::model "" "" bcs]
+    set high [mimcap::model "" "" wcs]
+    list [near 1.35 [dict get $low carea]] [near 1.65 [dict get $high carea]] \
+        [near 0.04 [dict get $low cperi]] [near 0.04 [dict get $high cperi]]
+} -result {1 1 1 1}
+
+test mimcap-1.4 {a corner's product of numbers is read from the corner file} -body {
+    near 1.35 [dict get [mimcap::model [file join $cases mimcap_corner_noarea.lib] "" bcs] carea]
+} -result 1
+
 # hand values
 # 6.15 x 6.15 um: 1.5*37.8225 = 56.73375 fF of area and 2*0.04*12.3 = 0.984 fF of edge, 57.71775 fF
 test mimcap-2.1 {one 6.15 um unit on the model's terms} -body {
@@ -168,5 +179,13 @@ test mimcap-4.8 {a corner file whose typical section sets no area term fails} -b
 test mimcap-4.9 {a missing corner file fails} -body {
     mimcap::model [file join $cases no_such_corner.lib]
 } -returnCodes error -match glob -result {cap corner file * is missing}
+
+test mimcap-4.10 {a corner that the corner file lacks fails} -body {
+    mimcap::model "" "" nocorner
+} -returnCodes error -match glob -result {*: cap_nocorner sets no cap_carea}
+
+test mimcap-4.11 {a garbled corner product fails} -body {
+    mimcap::model [file join $cases band_plan cap_corner_garbled.lib] "" wcs
+} -returnCodes error -result {cmim_core area term reads '1.1*1.5E-15x', not a positive number}
 
 ::tcltest::cleanupTests
