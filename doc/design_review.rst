@@ -29,13 +29,15 @@ Findings of the first review
        gate is counted.
      - high
      - The band plan matches the impedance at RFIN, shunt branch included, over tt, ss_hot and ff_cold.
-     - Not built. ``lna/analysis/band_plan.tcl`` with its test against the ``sp`` bench, and row s11_db
-       (``unbuilt:analysis:band_plan``).
+     - ``lna/analysis/band_plan.tcl`` (worst -17.5 dB by hand), its comparison with a bench at band 3 in
+       ``tests/band_plan.test`` (case band_plan-1.2, with 1.3 and 1.4 failing without the shunt branch or with twice
+       the Cex), and row s11_db on the schematic at every band and corner (worst -15.2 dB).
    * - DR3
      - Halving M1 together with its 1/N replica keeps its current, so S11 stays at -11.2 dB and the fault slips.
      - medium
      - The patch halves M1 alone, and two fault entries name spec:s11_db and spec:gain_db.
-     - Not built. Fault ``finger_count_halved`` (``unbuilt:fault:finger_count_halved``).
+     - Fault ``finger_count_halved`` in ``signoff/lna.toml``, caught on the schematic by s11_db (-6.8 dB) and by
+       gain_db (18.4 dB). The layout half of the patch comes with the layout (``unbuilt:fault:finger_count_halved``).
    * - DR4
      - Fourteen two-tone transients cost 34 to 84 minutes on two cores, more than all of CI may take.
      - high
@@ -52,7 +54,9 @@ Findings of the first review
        3.9 dB at ss_hot.
      - medium
      - A MIM bypass of at least 1 pF on the gate side of every cascode and steering switch.
-     - Not built. Row nf_db at ss_hot (``unbuilt:lna:schematic``).
+     - The bypasses are drawn in ``lna/lna.spice`` at ten or more times each line's gate capacitance, and row nf_db
+       is met on the schematic (2.11 dB at ss_hot). The term-by-term budget comes with the ``noise`` bench
+       (``unbuilt:lna:benches``).
    * - DR7
      - Cells signed with ``extracted =`` have no target that writes that netlist, so lvs and pex fail on a clean
        clone.
@@ -66,7 +70,8 @@ Findings of the first review
      - medium
      - After a block's first whole run its wildcard is replaced by one row for each failing item.
      - Done for ``primitives:*``, which was dropped after the first whole run of ``signoff/primitives.toml``
-       because nothing under it failed. The same holds for ``lna:*`` and ``ldo:*`` after their first runs.
+       because nothing under it failed, and for ``lna:*``, replaced by one ``lna:spec:ROW`` row for each item that
+       failed in the first whole run of ``signoff/lna.toml``. ``ldo:*`` follows after its first run.
    * - DR9
      - ``make test`` fails on any failing case, so the first listed miss turns every landing red.
      - low
@@ -74,46 +79,82 @@ Findings of the first review
        listed misses that now pass.
      - ``tests/runner.test``, cases runner-2.1 to runner-2.4.
 
-Cases of the second review
---------------------------
+Findings of the second review
+-----------------------------
 
-A second review found four cases by reading the plan and the specification, numbered here as they were filed. Case
-1 was fixed when the spiral's sign-off path was built, and its effect was simulated. The parts that cases 2 to 4 name
-are not built yet, so each rule is written into the pending row of the part that will carry it, and no simulation of
-those cases has been run.
+A second review found four cases by reading the plan and the specification. SR1 was fixed when the spiral's
+sign-off path was built, and its effect was simulated.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 34 30 30
 
-   * - case
+   * - id
      - failing case
-     - rule
-     - carried by
-   * - 1
+     - fix
+     - covered by
+   * - SR1
      - The spiral netlist takes Magic's DC resistance, while at 2.3 GHz the skin depth (about 1.9 um in 3 um of
        TopMetal2) roughly doubles it, and the substrate loss is dropped. A reported Q of 8 is really about 4.
      - ``make extract`` scales the extracted resistance by the model's skin-effect factor at the band frequency and
        keeps the substrate-loss branch of the model beside the extracted capacitance.
-     - Fixed. ``cells/extract.tcl`` multiplies Magic's resistance by the skin factor (1.985 at 2.3 GHz) and puts
-       the model's substrate branch in series with Magic's capacitance at each end (``tests/extract.test``, cases
+     - ``cells/extract.tcl`` multiplies Magic's resistance by the skin factor (1.985 at 2.3 GHz) and puts the
+       model's substrate branch in series with Magic's capacitance at each end (``tests/extract.test``, cases
        extract-6.2 and extract-6.5). On copies of the extracted ``spiral_test`` netlist, the bench read Q = 21.9 with
-       the DC resistance and no substrate branch, 15.4 with the DC resistance alone and 9.4 with both, so the case
-       held for the plan.
-   * - 2
+       the DC resistance and no substrate branch, 15.4 with the DC resistance alone and 9.4 with both.
+   * - SR2
      - The corner crossings are run with each block's shortest bench (``op``, ``load``), which cannot see S11, gain,
        NF, mu or phase margin failing at ss with bcs passives or at ff and 85 C.
      - Every bench with a binding limit is run at each crossing, once and outside CI.
-     - ``unbuilt:study:corner_crossings``
-   * - 3
+     - Not built (``unbuilt:study:corner_crossings``).
+   * - SR3
      - With bypass-I taken as M2 off and M2s on, S21 can read 23, -17 and -57 dB, which meets gain_step_db and
        bypass1_margin_db while the receiver is deaf in both bypass modes.
-     - Both cascode branches stay biased at a drawn width ratio in the bypass modes, and ``modes`` prints the
-       absolute S21 of each mode, judged by a window of the project's own for each bypass mode.
-     - ``unbuilt:lna:schematic``, ``unbuilt:lna:benches``
-   * - 4
+     - M2 and M4 are never switched off, dump devices beside them set the bypass gains by a drawn ratio, and the
+       absolute bypass gains are printed against windows of the project's own.
+     - ``lna/lna.spice`` keeps unit 1 of the stage-1 cascode and units 1 to 9 of the stage-2 cascode on the load
+       side in every mode. The rows come with the ``modes`` bench (``unbuilt:lna:benches``).
+   * - SR4
      - ngspice's noise figure refers the source noise to the simulation temperature, so at 85 C a printed 2.8 dB is
        3.26 dB referred to 290 K.
      - ``sp`` prints NF from F290 = 1 + (F - 1) T / 290 with T the simulation temperature in kelvin, and the
        ``noise`` cross-check takes its source term at 290 K.
-     - ``unbuilt:lna:benches``
+     - ``lna/benches/sp.sp`` and ``tests/lna_benches.test``, where the bench's own conversion reads 3.49 dB for a
+       matched 3 dB pad at 85 C (3.01 dB from ngspice) and fails with a factor of 2, a 300 K source or no conversion.
+       The ``noise`` cross-check comes with its bench (``unbuilt:lna:benches``).
+
+Findings of the third review
+----------------------------
+
+A third reviewer, with no part in the plan, hunted faults in the current steering, the new primitives and the budgets
+with single-stage ngspice decks of the kit's PSP models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - TR1
+     - A stage steered by a 13.1:1 dump device steps 19.0 dB instead of 23.0 dB, partly because 1 pF of bypass
+       leaves the dump gate swinging 31 % of the M1 drain voltage.
+     - Each switched gate line has a bypass of at least ten times its gate capacitance and never less than 1 pF,
+       and the unit counts are set from simulated steps.
+     - ``lna/lna.spice`` (S1A and S1D 2.65 pF for about 233 fF of gates, S2A and S2D 1.74 pF for about 138 fF).
+       Rows bypass1_step_db and bypass2_step_db come with the ``modes`` bench (``unbuilt:lna:benches``).
+   * - TR2
+     - A diode-connected replica sets 4.5 mA at VDS = VGS, while M1 under its cascode carries 3.57 mA, and a dump
+       device turned on beside M2 raises M1's drain and its current by 15.5 %.
+     - Each cascode is an array of equal units that a mode moves between the load and the dump side, and the M1
+       replica is one M1 finger under one cascode finger on the same gate line.
+     - ``lna/lna.spice``. Row idd_ma is met on the schematic in every mode and corner, and the supply current moves
+       by less than 10 uA between modes. The band plan takes gm1, Cgs and Cgd from the stage at its own bias (gm1
+       46.2 mS at tt, 42.2 at ss_hot and 50.3 at ff_cold).
+   * - TR3
+     - The bypass gain moves one for one with the normal gain over corners and bands, so a 6 dB window on the
+       absolute bypass gain can fail while the mode works.
+     - The binding rows hold the steps (bypass1_step_db 20 to 26 dB, bypass2_step_db 26.7 to 32.7 dB), and the
+       absolute bypass gains are stretch rows.
+     - Not built. The ``modes`` bench and the fault ``bypass1_dead`` (``unbuilt:lna:benches``).

@@ -1,0 +1,398 @@
+LNA
+===
+
+The LNA is an inductively degenerated two-stage cascode for 1.85 to 2.8 GHz in eight sub-bands, moved from the LTE
+paper (Design of a Multi-Band Low Noise Amplifier for 3GPP LTE Applications in 90nm CMOS, section II) to SG13G2 at
+1.2 V. The input device M1 has the off-chip Lg in series with its gate and the bond-wire Ls from its source. A 3-bit
+switched-capacitor array Cex between the M1 gate and source tunes the input match, as equation (1) of the paper
+describes. Stage 1 is loaded by a spiral with a parallel rppd, whose low Q covers the whole range untuned. Stage 2 is
+AC coupled to stage 1 and tuned by a spiral and a 3-bit load array. The output is tapped from the stage-2 drain to
+50 ohm through an on-chip MIM, which presents about 100 ohm at the drain.
+
+The cascode of each stage is an array of equal units on the stage's input drain. Each unit holds a load-side device
+(M2 or M4, drain on the stage load) and a dump-side device (M2s or M4s, drain on VDD), and exactly one of the two is
+on. A mode moves units from the load side to the dump side, so the total cascode width, the input device's drain
+voltage and its current are the same in every mode, and the gain steps by the ratio of units left on the load side.
+
+The block is ``lna`` in ``lna/lna.spice``. It holds ``lna_core`` (everything but the spirals) and the two load
+spirals, drawn as the kit's ``inductor2`` and simulated with the project's model in ``models/inductor2.lib``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - pin
+     - direction
+     - function
+   * - RFIN
+     - in
+     - M1 gate, after the off-chip Lg and DC block
+   * - LS
+     - inout
+     - M1 source, to the off-chip bond-wire Ls
+   * - RFOUT
+     - out
+     - 50 ohm output, DC blocked on chip
+   * - IREF
+     - in
+     - 100 uA bias reference current, sunk by the block (the pin sits at 0.54 V at tt)
+   * - CEX0, CEX1, CEX2
+     - in
+     - input Cex code, bit 0 first, high switches the bit in
+   * - CL0, CL1, CL2
+     - in
+     - load capacitor code, bit 0 first
+   * - BYP1, BYP2
+     - in
+     - mode: 00 normal, 10 bypass-I, 11 bypass-II
+   * - VDD
+     - supply
+     - 1.2 V
+   * - VSS
+     - ground
+     - substrate and guard rings
+
+Devices
+-------
+
+Every transistor is sg13_lv_nmos or sg13_lv_pmos. Every capacitor is cap_cmim and every resistor rppd. The
+reference mirror and the cascode gate stack use long devices, and every RF device has L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - device
+     - size
+     - role
+   * - M1 (XM1)
+     - 199.8/0.13 um, 45 fingers of 4.44 um
+     - input device, 4.5 mA
+   * - M2, M2s (XM2A1-15, XM2D1-15)
+     - 15 units of 13.32/0.13 um, 3 fingers each, a load-side and a dump-side device in every unit
+     - stage-1 cascode. Unit 1 stays on the load side, units 2 to 15 follow BYP1.
+   * - M1 replica (XM1R, XM2R)
+     - one M1 finger under one cascode finger, 4.44/0.13 um each
+     - sets the M1 gate through RB1 at M1's own drain voltage, 100 uA
+   * - R1 (XR1)
+     - rppd 6/2 um, 98 ohm
+     - sets the stage-1 load's Q and the stage-1 gain
+   * - L1 (XL1)
+     - 4 turns of 10 um at 2.1 um, 180 um inside, 5.90 nH, Q 10.5 at 2.3 GHz
+     - stage-1 load spiral
+   * - CC, RB3 (XCC, XRB3)
+     - 1.95 pF, rppd 0.5/20 um (10.3 kohm)
+     - interstage coupling and the M3 gate bias
+   * - M3 (XM3)
+     - 200/0.13 um, 40 fingers of 5 um
+     - stage-2 input, 7.0 mA
+   * - M4, M4s (XM4A1-20, XM4D1-20)
+     - 20 units of 10/0.13 um, 2 fingers each
+     - stage-2 cascode. Units 1 to 9 stay on the load side, units 10 to 20 follow BYP2.
+   * - M3 replica (XM3R, XM4R)
+     - one M3 finger under one cascode finger, 5/0.13 um each
+     - sets the M3 gate through RB3, 175 uA
+   * - L2 (XL2)
+     - 3 turns of 12 um at 2.1 um, 180 um inside, 3.38 nH, Q 11.0 at 2.3 GHz
+     - stage-2 load spiral
+   * - CO (XCO)
+     - 30 x 30 um, 1.35 pF
+     - output tap and DC block
+   * - Cex (XCEX, lna_cex)
+     - base 6.3 x 6.3 um (60.5 fF), bits of 1, 2 and 4 units of 6.65 x 6.65 um (67.4 fF), a 20/0.13 um switch for
+       each unit
+     - input match, between the M1 gate and source
+   * - load array (XCL, lna_cload)
+     - bits of 1, 2 and 4 units of 10 x 10 um (151.6 fF), a 15/0.13 um switch for each unit
+     - stage-2 tuning, from the drain to VSS
+   * - reference mirror (XNR, XNO)
+     - 20/4 um, 4 fingers
+     - IREF to the pmos ratio array, 1:1
+   * - pmos ratio array (XPR, XPA, XPB, XPC)
+     - units of 10/1 um, 25 uA each
+     - reference 4 units, M1 replica 4, M3 replica 7, cascode gate stack 1
+   * - cascode gate stack (XNC1, XNC2)
+     - 2/1 um over 2/0.5 um, diode connected
+     - VCAS, 1.03 V at tt
+   * - mode switches (XI1A, XI1D, XI2A, XI2D)
+     - inverters of 2/0.13 um pmos and 1/0.13 um nmos, the pmos source on VCAS
+     - drive each switched gate line to VCAS or VSS
+   * - gate line bypasses
+     - S1A and S1D 42 x 42 um (2.65 pF), S2A and S2D 34 x 34 um (1.74 pF), VCAS 36 x 36 um (1.95 pF)
+     - at least ten times the gate capacitance on each line
+   * - code buffers (lna_buf)
+     - two inverters of 2/0.13 and 1/0.13 um
+     - CEX and CL inputs to the array switches
+
+Each switched gate line has a MIM bypass on the gate side of its switch. The gate capacitance of an on cascode device
+is about 1.25 fF/um (250 fF for M1's 199.8 um in an AC simulation at its operating point), so line S1A with 186.5 um of
+gates carries about 233 fF against 2.65 pF, and S2A with 110 um about 138 fF against 1.74 pF. Without the bypass the
+switch's on resistance would add its noise through the capacitance at the M1 drain, and a gate that is not at AC
+ground moves the current split away from the drawn ratio.
+
+Bias
+----
+
+IREF feeds a diode-connected 20/4 um nmos, mirrored 1:1 into a pmos diode of four 25 uA units. The pmos ratio array
+sources 100 uA into the M1 replica, 175 uA into the M3 replica and 25 uA into the cascode gate stack. Each replica is
+one finger of its input device under one finger of its stage's cascode, with the cascode gate on VCAS, so it carries
+the input device's current density at the input device's own drain voltage. The replica's cascode drain is its gate,
+and it reaches M1's gate through RB1 (20.5 kohm) and M3's gate through RB3. A diode-connected replica at VDS = VGS
+would set M1's current at the wrong drain voltage. Halving M1 alone leaves the replica and its current as they are,
+so M1's current halves, which the fault ``finger_count_halved`` uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - IDD (mA)
+     - M1 (mA)
+     - M3 (mA)
+     - gm1 (mS)
+     - VCAS (V)
+     - M1 drain (V)
+   * - tt
+     - 12.15
+     - 4.59
+     - 7.16
+     - 46.2
+     - 1.028
+     - 0.404
+   * - ss_hot
+     - 11.78
+     - 4.46
+     - 6.94
+     - 42.2
+     - 1.036
+     - 0.387
+   * - ff_cold
+     - 12.57
+     - 4.74
+     - 7.41
+     - 50.3
+     - 0.967
+     - 0.367
+
+The bias, replicas and switches take 0.40 mA at tt. The currents above come from the operating point of the ``op``
+bench's circuit in normal mode with band 3's codes. IDD moves by less than 10 uA between modes.
+
+Band plan
+---------
+
+The sub-bands tile 1.85 to 2.8 GHz in equal frequency ratio. Sub-band k runs from 1.85 (2.8/1.85)^(k/8) to
+1.85 (2.8/1.85)^((k+1)/8) GHz. One Lg, one Ls and one set of device sizes serve every band, and only the codes change.
+``lna/analysis/band_plan.tcl`` places them and writes ``lna/benches/codes.inc``, which the benches include:
+
+.. code-block:: sh
+
+   tclsh lna/analysis/band_plan.tcl -write lna/benches/codes.inc
+
+The script matches the impedance at RFIN. Equation (1) of the LTE paper is its gate-source branch, with Ct = Cgs +
+Cex, the switch resistance of the on Cex units in series with Cex, and Ls with its 0.2 ohm beside the 80 fF LS pad.
+Beside that branch sits the gate's shunt to ground: Cgd with its Miller current, Cgb, the 80 fF RFIN pad, the gate
+wiring (none on the schematic) and the off capacitance of the Cex bits to substrate. Lg with its Q = 40 resistance and
+the DC block are in series. The Miller current is solved from the drain node with the cascode's gm2 as its load,
+because vgs lags the gate by about 30 degrees at 2.3 GHz and a fixed factor 1 + gm1/gm2 loses the real part of that
+current. In an ngspice check of band 3's centre at tt, the bench read 46.6 - j100.8 ohm at RFIN. Equation (1) with a
+fixed Miller factor gave a real part of 32.3 ohm and the script's model gives 47.7 - j98.5 ohm.
+
+The device figures come from one ngspice run at each corner. The run holds the whole ``lna`` at its drawn bias and,
+beside it, three copies of M1 whose terminals are held at the lna's own node voltages, each with one terminal driven.
+The gate current of a device in saturation sees far less of the drain than the drain sees of the gate, so Cgs and Cgd
+are read from the current that the driven gate puts into the source and the drain. The same run measures the Cex
+array alone at every code, for its switch resistance and its shunt to substrate, and the admittance at D2 at every
+band centre for the load codes. The Cex capacitance itself is the MIM area and perimeter at the corner's density
+(1.5 fF/um^2 typical, 1.1 times at wcs and 0.9 times at bcs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - corner
+     - gm1 (mS)
+     - gm2 (mS)
+     - Cgs (fF)
+     - Cgd (fF)
+     - Cgb (fF)
+   * - tt
+     - 46.2
+     - 44.3
+     - 157.4
+     - 85.3
+     - 6.5
+   * - ss_hot
+     - 42.2
+     - 40.9
+     - 150.6
+     - 81.9
+     - 6.2
+   * - ff_cold
+     - 50.3
+     - 48.6
+     - 170.3
+     - 90.5
+     - 6.3
+
+The script scans Lg from 6.0 to 9.5 nH, picks for each band the Cex code whose worst S11 over both band edges and
+all three corners is lowest, and keeps the Lg with the best worst case. The final off-chip Lg is 7.1 nH. The load code
+of each band is the one whose stage-2 tank resonance is nearest the band's geometric centre, with L2 = 3.378 nH from
+the current-sheet formula and the D2 capacitance (818 fF at band 7 to 1055 fF at band 0, the tap's share falling with
+frequency) plus the load array's MIM value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 20 20 10 14
+
+   * - band
+     - edges (GHz)
+     - Cex code
+     - S11 at the low edge (dB)
+     - S11 at the high edge (dB)
+     - load code
+     - tank (GHz)
+   * - 0
+     - 1.850 to 1.948
+     - 7
+     - -17.54 (ff_cold)
+     - -20.07 (ss_hot)
+     - 7
+     - 1.882
+   * - 1
+     - 1.948 to 2.052
+     - 6
+     - -19.95 (ff_cold)
+     - -19.19 (ss_hot)
+     - 6
+     - 1.970
+   * - 2
+     - 2.052 to 2.161
+     - 5
+     - -22.14 (ff_cold)
+     - -18.57 (ss_hot)
+     - 5
+     - 2.072
+   * - 3
+     - 2.161 to 2.276
+     - 4
+     - -24.89 (ff_cold)
+     - -17.66 (ss_hot)
+     - 4
+     - 2.192
+   * - 4
+     - 2.276 to 2.397
+     - 3
+     - -24.75 (ff_cold)
+     - -18.03 (ss_hot)
+     - 3
+     - 2.336
+   * - 5
+     - 2.397 to 2.524
+     - 2
+     - -27.02 (ff_cold)
+     - -17.93 (ss_hot)
+     - 2
+     - 2.512
+   * - 6
+     - 2.524 to 2.659
+     - 1
+     - -28.02 (ff_cold)
+     - -18.98 (ss_hot)
+     - 2
+     - 2.548
+   * - 7
+     - 2.659 to 2.800
+     - 0
+     - -23.81 (ss_hot)
+     - -19.18 (ss_hot)
+     - 1
+     - 2.781
+
+Each S11 is the worst of the three corners at that edge, and the corner is named. The worst of the plan is -17.54 dB.
+The script also prints a study of other Cex units and of a designed shunt capacitance at RFIN. A shunt always cost
+margin (with the drawn unit, -17.5 dB without a shunt, -14.8 dB with 50 fF and -12.2 dB with 100 fF), so none is
+drawn. A 6.15 um unit left bands 6 and 7 both on code 0 and reached only -15.4 dB, which is why the unit is 6.65 um.
+
+``tests/band_plan.test`` compares the script's |S11| with a bench at band 3 and tt (0.021, 0.031 and 0.081 by hand
+against 0.049, 0.020 and 0.059 simulated at the low edge, centre and high edge, within the test's 0.05). The same
+case fails with twice the Cex or without the shunt branch. The suite also checks that the committed codes file is
+what the script writes now, so a resize that forgets to rewrite it fails ``make test``.
+
+Results on the schematic
+------------------------
+
+The figures below come from ``signoff run signoff/lna.toml`` on the schematic, on the commit that added the band
+plan (SIGNOFF OPEN, because the layout is not drawn yet, and the benches of later steps are not written). Each cell holds the worst S11, the least S21 and the worst
+NF referred to 290 K over the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - band
+     - tt: S11, S21, NF (dB)
+     - ss_hot: S11, S21, NF (dB)
+     - ff_cold: S11, S21, NF (dB)
+   * - 0
+     - -16.9, 23.21, 1.60
+     - -17.8, 21.44, 2.10
+     - -15.2, 24.05, 1.17
+   * - 1
+     - -19.3, 23.59, 1.61
+     - -19.9, 21.86, 2.11
+     - -17.1, 24.60, 1.19
+   * - 2
+     - -22.3, 23.95, 1.61
+     - -19.9, 22.32, 2.09
+     - -19.2, 25.04, 1.20
+   * - 3
+     - -24.5, 24.30, 1.63
+     - -18.8, 22.79, 2.09
+     - -21.9, 25.30, 1.22
+   * - 4
+     - -23.9, 24.65, 1.59
+     - -19.7, 23.32, 2.02
+     - -22.4, 25.51, 1.21
+   * - 5
+     - -21.9, 25.00, 1.60
+     - -19.2, 23.82, 1.99
+     - -23.4, 25.73, 1.24
+   * - 6
+     - -21.5, 25.13, 1.57
+     - -20.0, 24.03, 1.91
+     - -21.7, 25.80, 1.24
+   * - 7
+     - -21.4, 25.55, 1.56
+     - -21.1, 24.65, 1.84
+     - -20.6, 26.06, 1.26
+
+The limits are S11 at most -10 dB, S21 at least 20 dB and NF at most 3.0 dB at every band and corner. The least gain
+is 21.4 dB at ss_hot in band 0 and the worst NF is 2.11 dB at ss_hot in band 1. NF is within 0.11 dB of the NFmin
+that the same analysis reports (row nf_excess_db, a stretch goal of 0.5 dB). The supply current is 11.78 to 12.58 mA
+in every mode and corner (limit 15 mA), and the least Edwards-Sinsky mu from 0.1 to 10 GHz is 1.0002 at 100 MHz,
+where the DC-blocked input reflects almost all of its power.
+
+The fault ``finger_count_halved`` halves M1 in the schematic and leaves its replica as drawn. It takes S11 to
+-6.8 dB (band 7, ss_hot) and the gain to 18.4 dB (band 0, ss_hot), and both fault entries are caught.
+
+Special cases
+-------------
+
+S22 is a stretch goal of -10 dB at bands 0 and 7 and is missed (-3.6 to -9.1 dB). The tap presents about 100 ohm
+at the stage-2 drain, so that the drain swing stays well inside the stage's bias at the two-tone levels, while the
+drain's own resistance (the spiral's loss and the cascode's output) is several hundred ohm. A shunt resistance that
+brought the drain down to 100 ohm would match the output but cost about 4 dB of gain, which stage 1 could only
+return at the price of the IIP3 margin.
+
+The ngspice noise figure is referred to a source at the simulation temperature, so ``sp`` refers it to 290 K as
+10 log10(1 + (F - 1) T/290), and NFmin in the same way. ``tests/lna_benches.test`` runs the bench's own conversion on a
+matched 3 dB pad, which reads 3.01 dB from ngspice at 85 C and 3.49 dB after the conversion. The same suite checks
+the bench's mu against hand values for two passive two-ports.
+
+The extracted netlists will carry the kit's default MOS model, which has no gate resistance, so the noise budget
+adds M1's in-finger gate resistance by hand. With 45 fingers of 4.44 um contacted at both ends it is below 1 ohm.
+
+BYP1 BYP2 = 01 is not a mode and is not simulated. It switches the stage-2 units alone.

@@ -4,7 +4,8 @@ A Magic Tcl library of matched layout primitives for IHP SG13G2: differential pa
 mirrors, rppd arrays, cap_cmim arrays, switched-capacitor bits and an octagonal spiral. Each primitive is a proc in
 the Tcl package `primitives` that places the kit's own device generators, straps them on metal and labels its pins,
 so a mirror, pair or capacitor array no longer has to be redrawn by hand for every RF block. The library is proved
-by a multi-band 1.85 to 2.8 GHz LNA and a capless 1.5 to 1.2 V LDO built from it (both still to come).
+by a multi-band 1.85 to 2.8 GHz LNA and a capless 1.5 to 1.2 V LDO built from it. The LNA is designed and judged
+on the schematic so far (doc/lna.rst), and the LDO is still to come.
 
 ## Use
 
@@ -33,6 +34,7 @@ klayout module. `.ci/run` installs the Debian packages it needs and runs `make l
 |---|---|
 | `lib/` | the package `primitives` |
 | `cells/` | a test cell for each primitive: layout script `NAME.tcl` and schematic `NAME.spice`, benches in `cells/benches/`, the Magic driver and the GDS and extraction steps |
+| `lna/` | the LNA: schematic `lna.spice`, benches in `lna/benches/`, the band plan in `lna/analysis/` |
 | `models/` | the inductor2 model for simulation, written by `analysis/spiral.tcl` |
 | `analysis/` | hand analyses in tclsh |
 | `checks/` | the ring check, the simulation driver and the helpers that the tclsh scripts share |
