@@ -324,8 +324,9 @@ what the script writes now, so a resize that forgets to rewrite it fails ``make 
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/lna.toml`` on the schematic of commit fd11a9a (SIGNOFF OPEN, because the layout is not drawn yet, and the benches of later steps are not written). Each cell holds the worst S11, the least S21 and the worst
-NF referred to 290 K over the band.
+The figures below come from ``signoff run signoff/lna.toml`` on the schematic of commit fd11a9a (SIGNOFF OPEN, because
+the layout is not drawn yet, and the benches of later steps are not written). Each cell holds the worst S11, the least
+S21 and the worst NF referred to 290 K over the band.
 
 .. list-table::
    :header-rows: 1
