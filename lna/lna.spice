@@ -96,7 +96,7 @@ XRB1 X1 RFIN VSS rppd w=0.5u l=40u
 * stage 1
 XM1 D0 RFIN LS VSS sg13_lv_nmos w=199.8u l=0.13u ng=45
 XCEX RFIN LS B0 B1 B2 VDD VSS lna_cex
-XR1 VDD D1 VSS rppd w=6u l=2u
+XR1 VDD D1 VSS rppd w=7u l=2u
 
 * stage-1 cascode, 15 units of 3 fingers on D0; unit 1 stays on the load side
 XM2A1 D1 VCAS D0 VSS sg13_lv_nmos w=13.32u l=0.13u ng=3
@@ -198,18 +198,24 @@ XCS1D S1D VSS cap_cmim w=42u l=42u
 XCS2A S2A VSS cap_cmim w=34u l=34u
 XCS2D S2D VSS cap_cmim w=34u l=34u
 
-* code buffers
+* code buffers, each switch gate line bypassed so that the switches sit at ac ground
 XBC0 CEX0 B0 VDD VSS lna_buf
 XBC1 CEX1 B1 VDD VSS lna_buf
 XBC2 CEX2 B2 VDD VSS lna_buf
 XBL0 CL0 E0 VDD VSS lna_buf
 XBL1 CL1 E1 VDD VSS lna_buf
 XBL2 CL2 E2 VDD VSS lna_buf
+XCB0 B0 VSS cap_cmim w=26u l=26u
+XCB1 B1 VSS cap_cmim w=26u l=26u
+XCB2 B2 VSS cap_cmim w=26u l=26u
+XCE0 E0 VSS cap_cmim w=26u l=26u
+XCE1 E1 VSS cap_cmim w=26u l=26u
+XCE2 E2 VSS cap_cmim w=26u l=26u
 .ends
 
 * the core with the stage-1 and stage-2 load spirals
 .subckt lna RFIN LS RFOUT IREF CEX0 CEX1 CEX2 CL0 CL1 CL2 BYP1 BYP2 VDD VSS
 XCORE RFIN LS RFOUT IREF CEX0 CEX1 CEX2 CL0 CL1 CL2 BYP1 BYP2 VDD VSS D1 D2 lna_core
-XL1 VDD D1 VSS inductor2 w=10u s=2.1u d=180u nr_r=4
+XL1 VDD D1 VSS inductor2 w=7u s=2.1u d=200u nr_r=6
 XL2 VDD D2 VSS inductor2 w=12u s=2.1u d=180u nr_r=3
 .ends
