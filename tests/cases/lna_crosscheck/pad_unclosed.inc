@@ -1,0 +1,4 @@
+* the matched pad with an unclosed brace on rshunt
+rseries1 rf mid 8.578644
+rshunt mid 0 {141.4214
+rseries2 mid rfout 8.578644
