@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read by three reviewers, each hunting one kind of failure, before any part was built. Their findings
-and the project's answer to each are kept here, with the test or run that covers the fix. Where the part is not built
-yet, the table names the part that will carry the fix, and the part's row in ``signoff/pending`` carries the rule.
+The plan was read by three reviewers, each hunting one kind of failure, before any part was built. Their findings and
+the project's answer to each are kept here, with the test or run that covers the fix. Where the part is not built yet,
+the table names the part that will carry the fix, and the part's row in ``signoff/pending`` carries the rule.
 
 Findings of the first review
 ----------------------------
@@ -31,13 +31,13 @@ Findings of the first review
      - The band plan matches the impedance at RFIN, shunt branch included, over tt, ss_hot and ff_cold.
      - ``lna/analysis/band_plan.tcl`` (worst -17.5 dB by hand), its comparison with a bench at band 3 in
        ``tests/band_plan.test`` (case band_plan-1.2, with 1.3 and 1.4 failing without the shunt branch or with twice
-       the Cex), and row s11_db on the schematic at every band and corner (worst -15.2 dB).
+       the Cex), and row s11_db on the schematic at every band and corner (worst -16.0 dB).
    * - DR3
      - Halving M1 together with its 1/N replica keeps its current, so S11 stays at -11.2 dB and the fault slips.
      - medium
      - The patch halves M1 alone, and two fault entries name spec:s11_db and spec:gain_db.
-     - Fault ``finger_count_halved`` in ``signoff/lna.toml``, caught on the schematic by s11_db (-6.8 dB) and by
-       gain_db (18.4 dB). The layout half of the patch comes with the layout (``unbuilt:fault:finger_count_halved``).
+     - Fault ``finger_count_halved`` in ``signoff/lna.toml``, caught on the schematic by s11_db (-5.9 dB) and by
+       gain_db (19.5 dB). The layout half of the patch comes with the layout (``unbuilt:fault:finger_count_halved``).
    * - DR4
      - Fourteen two-tone transients cost 34 to 84 minutes on two cores, more than all of CI may take.
      - high
@@ -54,9 +54,9 @@ Findings of the first review
        3.9 dB at ss_hot.
      - medium
      - A MIM bypass of at least 1 pF on the gate side of every cascode and steering switch.
-     - The bypasses are drawn in ``lna/lna.spice`` at ten or more times each line's gate capacitance, and row nf_db
-       is met on the schematic (2.11 dB at ss_hot). The term-by-term budget comes with the ``noise`` bench
-       (``unbuilt:lna:benches``).
+     - The bypasses are drawn in ``lna/lna.spice`` at ten or more times each line's gate capacitance. The noise
+       budget of ``doc/lna.rst`` (``lna/analysis/noise_budget.tcl`` at ss_hot, band 1) puts the switches and gate
+       lines at 0.001 of F - 1, and row nf_db is met on the schematic (2.10 dB at ss_hot).
    * - DR7
      - Cells signed with ``extracted =`` have no target that writes that netlist, so lvs and pex fail on a clean
        clone.
@@ -82,8 +82,8 @@ Findings of the first review
 Findings of the second review
 -----------------------------
 
-A second review found four cases by reading the plan and the specification. SR1 was fixed when the spiral's
-sign-off path was built, and its effect was simulated.
+A second review found four cases by reading the plan and the specification. SR1 was fixed when the spiral's sign-off
+path was built, and its effect was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -113,15 +113,20 @@ sign-off path was built, and its effect was simulated.
      - M2 and M4 are never switched off, dump devices beside them set the bypass gains by a drawn ratio, and the
        absolute bypass gains are printed against windows of the project's own.
      - ``lna/lna.spice`` keeps unit 1 of the stage-1 cascode and units 1 to 9 of the stage-2 cascode on the load
-       side in every mode. The rows come with the ``modes`` bench (``unbuilt:lna:benches``).
+       side in every mode. The ``modes`` bench reads bypass-I at -0.2 to +3.0 dB and bypass-II at -7.4 to -4.3 dB
+       (stretch rows s21_bypass1_db and s21_bypass2_db, met), and the fault ``bypass1_dead`` is caught by row
+       bypass1_step_db.
    * - SR4
      - ngspice's noise figure refers the source noise to the simulation temperature, so at 85 C a printed 2.8 dB is
        3.26 dB referred to 290 K.
-     - ``sp`` prints NF from F290 = 1 + (F - 1) T / 290 with T the simulation temperature in kelvin, and the
-       ``noise`` cross-check takes its source term at 290 K.
+     - ``sp`` prints NF from F290 = 1 + (F - 1) T / 290 with T the simulation temperature in kelvin. The ``noise``
+       cross-check subtracts the source's own noise at the simulation temperature and divides by that of a 290 K
+       source.
      - ``lna/benches/sp.sp`` and ``tests/lna_benches.test``, where the bench's own conversion reads 3.49 dB for a
        matched 3 dB pad at 85 C (3.01 dB from ngspice) and fails with a factor of 2, a 300 K source or no conversion.
-       The ``noise`` cross-check comes with its bench (``unbuilt:lna:benches``).
+       ``lna/benches/noise.sp`` and ``tests/lna_crosscheck.test``, where the same pad reads 3.09 dB at 27 C and
+       3.49 dB at 85 C, and the source term taken at 290 K, a swapped sign or the reference at the simulation
+       temperature each fail. Row nf_agreement_db is met at tt.
 
 Findings of the third review
 ----------------------------
@@ -143,7 +148,8 @@ with single-stage ngspice decks of the kit's PSP models.
      - Each switched gate line has a bypass of at least ten times its gate capacitance and never less than 1 pF,
        and the unit counts are set from simulated steps.
      - ``lna/lna.spice`` (S1A and S1D 2.65 pF for about 233 fF of gates, S2A and S2D 1.74 pF for about 138 fF).
-       Rows bypass1_step_db and bypass2_step_db come with the ``modes`` bench (``unbuilt:lna:benches``).
+       Rows bypass1_step_db (22.4 to 22.9 dB) and bypass2_step_db (29.7 to 30.1 dB) are met on the schematic at
+       bands 0 and 7 and every corner.
    * - TR2
      - A diode-connected replica sets 4.5 mA at VDS = VGS, while M1 under its cascode carries 3.57 mA, and a dump
        device turned on beside M2 raises M1's drain and its current by 15.5 %.
@@ -157,4 +163,5 @@ with single-stage ngspice decks of the kit's PSP models.
        absolute bypass gain can fail while the mode works.
      - The binding rows hold the steps (bypass1_step_db 20 to 26 dB, bypass2_step_db 26.7 to 32.7 dB), and the
        absolute bypass gains are stretch rows.
-     - Not built. The ``modes`` bench and the fault ``bypass1_dead`` (``unbuilt:lna:benches``).
+     - ``signoff/lna.toml`` rows bypass1_step_db and bypass2_step_db (binding) and s21_bypass1_db and
+       s21_bypass2_db (stretch), all met on the schematic, and the fault ``bypass1_dead``.

@@ -2,12 +2,12 @@ LNA
 ===
 
 The LNA is an inductively degenerated two-stage cascode for 1.85 to 2.8 GHz in eight sub-bands, moved from the LTE
-paper (Design of a Multi-Band Low Noise Amplifier for 3GPP LTE Applications in 90nm CMOS, section II) to SG13G2 at
-1.2 V. The input device M1 has the off-chip Lg in series with its gate and the bond-wire Ls from its source. A 3-bit
+paper (Design of a Multi-Band Low Noise Amplifier for 3GPP LTE Applications in 90nm CMOS, section II) to SG13G2 at 1.2
+V. The input device M1 has the off-chip Lg in series with its gate and the bond-wire Ls from its source. A 3-bit
 switched-capacitor array Cex between the M1 gate and source tunes the input match, as equation (1) of the paper
 describes. Stage 1 is loaded by a spiral with a parallel rppd, whose low Q covers the whole range untuned. Stage 2 is
-AC coupled to stage 1 and tuned by a spiral and a 3-bit load array. The output is tapped from the stage-2 drain to
-50 ohm through an on-chip MIM, which presents about 100 ohm at the drain.
+AC coupled to stage 1 and tuned by a spiral and a 3-bit load array. The output is tapped from the stage-2 drain to 50
+ohm through an on-chip MIM, which presents about 100 ohm at the drain.
 
 The cascode of each stage is an array of equal units on the stage's input drain. Each unit holds a load-side device
 (M2 or M4, drain on the stage load) and a dump-side device (M2s or M4s, drain on VDD), and exactly one of the two is
@@ -58,8 +58,8 @@ Ports
 Devices
 -------
 
-Every transistor is sg13_lv_nmos or sg13_lv_pmos. Every capacitor is cap_cmim and every resistor rppd. The
-reference mirror and the cascode gate stack use long devices, and every RF device has L = 0.13 um.
+Every transistor is sg13_lv_nmos or sg13_lv_pmos. Every capacitor is cap_cmim and every resistor rppd. The reference
+mirror and the cascode gate stack use long devices, and every RF device has L = 0.13 um.
 
 .. list-table::
    :header-rows: 1
@@ -78,10 +78,10 @@ reference mirror and the cascode gate stack use long devices, and every RF devic
      - one M1 finger under one cascode finger, 4.44/0.13 um each
      - sets the M1 gate through RB1 at M1's own drain voltage, 100 uA
    * - R1 (XR1)
-     - rppd 6/2 um, 98 ohm
+     - rppd 7/2 um, 84 ohm
      - sets the stage-1 load's Q and the stage-1 gain
    * - L1 (XL1)
-     - 4 turns of 10 um at 2.1 um, 180 um inside, 5.90 nH, Q 10.5 at 2.3 GHz
+     - 6 turns of 7 um at 2.1 um, 200 um inside, 14.7 nH, Q 7.7 at 2.3 GHz
      - stage-1 load spiral
    * - CC, RB3 (XCC, XRB3)
      - 1.95 pF, rppd 0.5/20 um (10.3 kohm)
@@ -126,11 +126,14 @@ reference mirror and the cascode gate stack use long devices, and every RF devic
    * - code buffers (lna_buf)
      - two inverters of 2/0.13 and 1/0.13 um
      - CEX and CL inputs to the array switches
+   * - code line bypasses (XCB0-2, XCE0-2)
+     - 26 x 26 um, 1.02 pF each
+     - hold the array switch gates at AC ground
 
 Each switched gate line has a MIM bypass on the gate side of its switch. The gate capacitance of an on cascode device
-is about 1.25 fF/um (250 fF for M1's 199.8 um in an AC simulation at its operating point), so line S1A with 186.5 um of
-gates carries about 233 fF against 2.65 pF, and S2A with 110 um about 138 fF against 1.74 pF. Without the bypass the
-switch's on resistance would add its noise through the capacitance at the M1 drain, and a gate that is not at AC
+is about 1.25 fF/um (250 fF for M1's 199.8 um in an AC simulation at its operating point), so line S1A with 186.5 um
+of gates carries about 233 fF against 2.65 pF, and S2A with 110 um about 138 fF against 1.74 pF. Without the bypass
+the switch's on resistance would add its noise through the capacitance at the M1 drain, and a gate that is not at AC
 ground moves the current split away from the drawn ratio.
 
 Bias
@@ -141,8 +144,8 @@ sources 100 uA into the M1 replica, 175 uA into the M3 replica and 25 uA into th
 one finger of its input device under one finger of its stage's cascode, with the cascode gate on VCAS, so it carries
 the input device's current density at the input device's own drain voltage. The replica's cascode drain is its gate,
 and it reaches M1's gate through RB1 (20.5 kohm) and M3's gate through RB3. A diode-connected replica at VDS = VGS
-would set M1's current at the wrong drain voltage. Halving M1 alone leaves the replica and its current as they are,
-so M1's current halves, which the fault ``finger_count_halved`` uses.
+would set M1's current at the wrong drain voltage. Halving M1 alone leaves the replica and its current as they are, so
+M1's current halves, which the fault ``finger_count_halved`` uses.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +186,8 @@ bench's circuit in normal mode with band 3's codes. IDD moves by less than 10 uA
 Band plan
 ---------
 
-The sub-bands tile 1.85 to 2.8 GHz in equal frequency ratio. Sub-band k runs from 1.85 (2.8/1.85)^(k/8) to
-1.85 (2.8/1.85)^((k+1)/8) GHz. One Lg, one Ls and one set of device sizes serve every band, and only the codes change.
+The sub-bands tile 1.85 to 2.8 GHz in equal frequency ratio. Sub-band k runs from 1.85 (2.8/1.85)^(k/8) to 1.85
+(2.8/1.85)^((k+1)/8) GHz. One Lg, one Ls and one set of device sizes serve every band, and only the codes change.
 ``lna/analysis/band_plan.tcl`` places them and writes ``lna/benches/codes.inc``, which the benches include:
 
 .. code-block:: sh
@@ -203,10 +206,10 @@ fixed Miller factor gave a real part of 32.3 ohm and the script's model gives 47
 The device figures come from one ngspice run at each corner. The run holds the whole ``lna`` at its drawn bias and,
 beside it, three copies of M1 whose terminals are held at the lna's own node voltages, each with one terminal driven.
 The gate current of a device in saturation sees far less of the drain than the drain sees of the gate, so Cgs and Cgd
-are read from the current that the driven gate puts into the source and the drain. The same run measures the Cex
-array alone at every code, for its switch resistance and its shunt to substrate, and the admittance at D2 at every
-band centre for the load codes. The Cex capacitance itself is the MIM area and perimeter at the corner's density
-(1.5 fF/um^2 typical, 1.1 times at wcs and 0.9 times at bcs).
+are read from the current that the driven gate puts into the source and the drain. The same run measures the Cex array
+alone at every code, for its switch resistance and its shunt to substrate, and the admittance at D2 at every band
+centre for the load codes. The Cex capacitance itself is the MIM area and perimeter at the corner's density (1.5
+fF/um^2 typical, 1.1 times at wcs and 0.9 times at bcs).
 
 .. list-table::
    :header-rows: 1
@@ -237,10 +240,10 @@ band centre for the load codes. The Cex capacitance itself is the MIM area and p
      - 90.5
      - 6.3
 
-The script scans Lg from 6.0 to 9.5 nH, picks for each band the Cex code whose worst S11 over both band edges and
-all three corners is lowest, and keeps the Lg with the best worst case. The final off-chip Lg is 7.1 nH. The load code
-of each band is the one whose stage-2 tank resonance is nearest the band's geometric centre, with L2 = 3.378 nH from
-the current-sheet formula and the D2 capacitance (818 fF at band 7 to 1055 fF at band 0, the tap's share falling with
+The script scans Lg from 6.0 to 9.5 nH, picks for each band the Cex code whose worst S11 over both band edges and all
+three corners is lowest, and keeps the Lg with the best worst case. The final off-chip Lg is 7.1 nH. The load code of
+each band is the one whose stage-2 tank resonance is nearest the band's geometric centre, with L2 = 3.378 nH from the
+current-sheet formula and the D2 capacitance (824 fF at band 7 to 1058 fF at band 0, the tap's share falling with
 frequency) plus the load array's MIM value.
 
 .. list-table::
@@ -317,16 +320,16 @@ margin (with the drawn unit, -17.5 dB without a shunt, -14.8 dB with 50 fF and -
 drawn. A 6.15 um unit left bands 6 and 7 both on code 0 and reached only -15.4 dB, which is why the unit is 6.65 um.
 
 ``tests/band_plan.test`` compares the script's |S11| with a bench at band 3 and tt (0.021, 0.031 and 0.081 by hand
-against 0.049, 0.020 and 0.059 simulated at the low edge, centre and high edge, within the test's 0.05). The same
-case fails with twice the Cex or without the shunt branch. The suite also checks that the committed codes file is
-what the script writes now, so a resize that forgets to rewrite it fails ``make test``.
+against 0.044, 0.004 and 0.052 simulated at the low edge, centre and high edge, within the test's 0.05). The same case
+fails with twice the Cex or without the shunt branch. The suite also checks that the committed codes file is what the
+script writes now, so a resize that forgets to rewrite it fails ``make test``.
 
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/lna.toml`` on the schematic of commit fd11a9a (SIGNOFF OPEN, because
-the layout is not drawn yet, and the benches of later steps are not written). Each cell holds the worst S11, the least
-S21 and the worst NF referred to 290 K over the band.
+The figures below come from ``signoff run signoff/lna.toml`` on the schematic of commit 55d0e6b (SIGNOFF OPEN, because
+the layout is not drawn yet and the two-tone benches are not written). Each cell holds the worst S11, the least S21
+and the worst NF referred to 290 K over the band.
 
 .. list-table::
    :header-rows: 1
@@ -337,62 +340,237 @@ S21 and the worst NF referred to 290 K over the band.
      - ss_hot: S11, S21, NF (dB)
      - ff_cold: S11, S21, NF (dB)
    * - 0
-     - -16.9, 23.21, 1.60
-     - -17.8, 21.44, 2.10
-     - -15.2, 24.05, 1.17
+     - -18.3, 23.92, 1.60
+     - -19.5, 22.41, 2.08
+     - -16.0, 24.83, 1.18
    * - 1
-     - -19.3, 23.59, 1.61
-     - -19.9, 21.86, 2.11
-     - -17.1, 24.60, 1.19
+     - -21.0, 23.92, 1.61
+     - -20.9, 22.44, 2.10
+     - -17.9, 24.85, 1.20
    * - 2
-     - -22.3, 23.95, 1.61
-     - -19.9, 22.32, 2.09
-     - -19.2, 25.04, 1.20
+     - -23.9, 23.95, 1.61
+     - -20.6, 22.53, 2.08
+     - -19.5, 24.86, 1.20
    * - 3
-     - -24.5, 24.30, 1.63
-     - -18.8, 22.79, 2.09
-     - -21.9, 25.30, 1.22
+     - -25.7, 24.00, 1.61
+     - -19.7, 22.65, 2.07
+     - -21.5, 24.86, 1.22
    * - 4
-     - -23.9, 24.65, 1.59
-     - -19.7, 23.32, 2.02
-     - -22.4, 25.51, 1.21
+     - -24.7, 24.12, 1.56
+     - -20.4, 22.87, 1.98
+     - -21.3, 24.88, 1.19
    * - 5
-     - -21.9, 25.00, 1.60
-     - -19.2, 23.82, 1.99
-     - -23.4, 25.73, 1.24
+     - -23.9, 24.25, 1.53
+     - -20.5, 23.13, 1.91
+     - -22.6, 24.92, 1.19
    * - 6
-     - -21.5, 25.13, 1.57
-     - -20.0, 24.03, 1.91
-     - -21.7, 25.80, 1.24
+     - -25.1, 24.23, 1.46
+     - -22.4, 23.14, 1.78
+     - -22.8, 24.88, 1.15
    * - 7
-     - -21.4, 25.55, 1.56
-     - -21.1, 24.65, 1.84
-     - -20.6, 26.06, 1.26
+     - -24.0, 24.59, 1.38
+     - -24.6, 23.67, 1.62
+     - -24.4, 25.09, 1.13
 
-The limits are S11 at most -10 dB, S21 at least 20 dB and NF at most 3.0 dB at every band and corner. The least gain
-is 21.4 dB at ss_hot in band 0 and the worst NF is 2.11 dB at ss_hot in band 1. NF is within 0.11 dB of the NFmin
-that the same analysis reports (row nf_excess_db, a stretch goal of 0.5 dB). The supply current is 11.78 to 12.58 mA
-in every mode and corner (limit 15 mA), and the least Edwards-Sinsky mu from 0.1 to 10 GHz is 1.0002 at 100 MHz,
-where the DC-blocked input reflects almost all of its power.
+The limits are S11 at most -10 dB, S21 at least 20 dB and NF at most 3.0 dB at every band and corner. The worst S11 is
+-16.0 dB (ff_cold, band 0), the least gain 22.4 dB (ss_hot, band 0) and the worst NF 2.10 dB (ss_hot, band 1). NF is
+within 0.07 dB of the NFmin that the same analysis reports (row nf_excess_db, a stretch goal of 0.5 dB). The gain at
+the eight band centres spreads by 0.76 dB at tt, 1.28 dB at ss_hot and 0.49 dB at ff_cold (row gain_ripple_db, a
+stretch goal of 2 dB). The supply current is 11.78 to 12.58 mA in every mode and corner (limit 15 mA), and the least
+Edwards-Sinsky mu from 0.1 to 10 GHz is 1.0002 at 100 MHz, where the DC-blocked input reflects almost all of its
+power.
 
-The fault ``finger_count_halved`` halves M1 in the schematic and leaves its replica as drawn. It takes S11 to
--6.8 dB (band 7, ss_hot) and the gain to 18.4 dB (band 0, ss_hot), and both fault entries are caught.
+The ``noise`` and ``ac`` benches repeat band 3's centre at tt with ``.noise`` and ``.ac``. Both agree with the ``.sp``
+figures to better than 1e-9 dB, which shows that the 50 ohm source, the load and the 290 K referral are set up alike.
+They cannot disagree on the device noise itself, because both analyses take it from the same models at the same
+operating point.
+
+Modes
+~~~~~
+
+The stage-1 cascode keeps 1 of its 15 units on the load side in bypass-I and bypass-II (a drawn step of 20 log10 15 =
+23.5 dB), and the stage-2 cascode keeps 9 of its 20 in bypass-II (6.9 dB more). The table gives S21 at the band centre
+in each mode from the ``modes`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner, band
+     - normal (dB)
+     - bypass-I (dB)
+     - bypass-II (dB)
+     - step I (dB)
+     - step II (dB)
+     - S11 bypassed (dB)
+   * - tt, 0
+     - 24.16
+     - 1.34
+     - -5.99
+     - 22.82
+     - 30.15
+     - -20.5
+   * - tt, 7
+     - 24.92
+     - 2.41
+     - -4.78
+     - 22.51
+     - 29.70
+     - -25.7
+   * - ss_hot, 0
+     - 22.75
+     - -0.16
+     - -7.36
+     - 22.91
+     - 30.11
+     - -21.7
+   * - ss_hot, 7
+     - 24.02
+     - 1.47
+     - -5.66
+     - 22.56
+     - 29.69
+     - -24.7
+   * - ff_cold, 0
+     - 24.91
+     - 2.20
+     - -5.20
+     - 22.70
+     - 30.11
+     - -17.4
+   * - ff_cold, 7
+     - 25.40
+     - 2.96
+     - -4.27
+     - 22.44
+     - 29.67
+     - -28.1
+
+The steps stay within 22.4 to 22.9 dB and 29.7 to 30.1 dB over corners and bands (rows 20 to 26 dB and 26.7 to 32.7
+dB). The absolute bypass gains read -0.16 to 2.96 dB and -7.36 to -4.27 dB against their stretch windows of -3 to +3
+dB and -9.7 to -3.7 dB. Bypass-I at ff_cold in band 7 is within 0.05 dB of its window's edge, because the normal gain
+is highest there. The step falls short of the drawn 23.5 dB by 0.6 to 1.1 dB, and the unit counts were kept from these
+simulated steps. The cause of the shortfall was not studied. The fault ``bypass1_dead`` puts the always-on unit on the
+switched line, so bypass-I passes nothing, and the step reads 60 to 65 dB, which row bypass1_step_db catches.
+
+Noise budget
+~~~~~~~~~~~~
+
+``lna/analysis/noise_budget.tcl`` runs the ``noise`` bench with ngspice's per-source output noise and groups it. Each
+share is the group's output noise power over that of a 290 K source, so the shares add up to F - 1. At ss_hot at the
+centre of band 1, the band with the worst NF:
+
+.. code-block:: sh
+
+   tclsh lna/analysis/noise_budget.tcl -corner ss_hot -band 1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18
+
+   * - group
+     - share of F - 1
+   * - Lg loss, DC block and Ls loss (off chip)
+     - 0.072
+   * - M1, its channel and its gate resistance
+     - 0.149
+   * - Cex array, its switches and code buffers
+     - 0.072
+   * - M1 bias: replica, RB1, mirrors
+     - 0.011
+   * - stage-1 cascode units
+     - 0.024
+   * - mode switches, gate lines and VCAS
+     - 0.001
+   * - stage-1 load, R1 and L1
+     - 0.202
+   * - stage 2, coupling, tank and tap
+     - 0.058
+   * - total F - 1, NF
+     - 0.590, 2.01 dB
+
+The budget adds up to the ``noise`` bench's own 2.01 dB at that point (``tests/noise_budget.test`` checks the sum at
+tt), against the 3.0 dB limit. The band's worst NF, at its edge, is 2.10 dB. The gate lines' bypasses keep the switch
+noise at 0.001, where the first review estimated 0.65 for an unbypassed 2 kohm switch. The kit's default MOS model
+carries a gate resistance of its own (0.5 ohm for M1 at its operating point), and its noise is part of M1's share, so
+no hand term is added. The stage-1 load is the largest share because R1 is low by design. It sets the stage-1 gain,
+and the gain that stage 1 gives up is what leaves stage 2 its IIP3 margin.
+
+Matching
+~~~~~~~~
+
+Two benches run 30 fixed-seed mismatch samples at tt. ``mirror`` reads the M1 current at the LS pin against 45 times
+IREF, the drawn ratio through the 1:1 nmos mirror, the 4:4 pmos array and the 45:1 replica. ``cex`` reads one Cex unit
+(code 1 less code 0) against the mean unit of the array ((code 7 less code 0)/7) between RFIN and LS, with IREF at 0
+so that M1 carries no current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16 16 12
+
+   * - row
+     - no mismatch
+     - sigma of 30
+     - hand sigma
+     - 3 sigma row
+     - goal
+   * - mirror_ratio_error_pct
+     - +2.00 %
+     - 6.21 %
+     - 5.72 %
+     - 18.6 %, missed
+     - 2 %
+   * - cex_mismatch_pct
+     - +0.14 %
+     - 0.136 %
+     - 0.139 %
+     - 0.52 %, met
+     - 1 %
+
+The hand sigmas come from ``analysis/pelgrom.tcl`` and ``analysis/capmatch.tcl`` in ``tests/lna_matching.test``, which
+fails when the two differ by more than 35 %. The mirror's spread is almost all the replica's: one finger of 4.44/0.13
+um against M1's 45 carries about 5.4 % of current mismatch, beside 0.4 % from each mirror. A 2 % goal at 3 sigma would
+need a replica of about 65 times that area, more than M1 itself, at a replica current that the bias budget cannot
+carry, so the stretch goal is out of reach with a 1/N replica. Its effect on the block is small. Over the same 30
+samples in band 0 at tt, S11 reads -17.2 to -18.8 dB and the gain has a sigma of 0.26 dB. The Cex read +1.0 % without
+mismatch until the switch gate lines were bypassed, because the code buffers alone left the switch gates off AC ground
+at 2.3 GHz. The 1 pF bypass on each code line brought that to +0.14 %.
+
+Faults
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - fault
+     - patch
+     - caught by
+   * - finger_count_halved
+     - M1 at 22 of its 45 fingers, its replica as drawn
+     - s11_db (-5.9 dB at ss_hot, band 7) and gain_db (19.5 dB at ss_hot, band 0), two entries
+   * - bypass1_dead
+     - the always-on stage-1 unit on the switched line
+     - bypass1_step_db (60 to 65 dB)
+
+The gain entry of ``finger_count_halved`` is caught by 0.5 dB only, so a change that raises the gain at ss_hot in band
+0 can lose it. Both patches touch ``lna/lna.spice`` alone, and the layout halves come with the layout.
 
 Special cases
 -------------
 
-S22 is a stretch goal of -10 dB at bands 0 and 7 and is missed (-3.6 to -9.1 dB). The tap presents about 100 ohm
-at the stage-2 drain, so that the drain swing stays well inside the stage's bias at the two-tone levels, while the
+S22 is a stretch goal of -10 dB at bands 0 and 7 and is missed (-3.6 to -9.1 dB). The tap presents about 100 ohm at
+the stage-2 drain, so that the drain swing stays well inside the stage's bias at the two-tone levels, while the
 drain's own resistance (the spiral's loss and the cascode's output) is several hundred ohm. A shunt resistance that
-brought the drain down to 100 ohm would match the output but cost about 4 dB of gain, which stage 1 could only
-return at the price of the IIP3 margin.
+brought the drain down to 100 ohm would match the output but cost about 4 dB of gain, which stage 1 could only return
+at the price of the IIP3 margin.
 
-The ngspice noise figure is referred to a source at the simulation temperature, so ``sp`` refers it to 290 K as
-10 log10(1 + (F - 1) T/290), and NFmin in the same way. ``tests/lna_benches.test`` runs the bench's own conversion on a
-matched 3 dB pad, which reads 3.01 dB from ngspice at 85 C and 3.49 dB after the conversion. The same suite checks
-the bench's mu against hand values for two passive two-ports.
+The ngspice noise figure is referred to a source at the simulation temperature, so ``sp`` refers it to 290 K as 10
+log10(1 + (F - 1) T/290), and NFmin in the same way. ``tests/lna_benches.test`` runs the bench's own conversion on a
+matched 3 dB pad, which reads 3.01 dB from ngspice at 85 C and 3.49 dB after the conversion. The same suite checks the
+bench's mu against hand values for two passive two-ports.
 
-The extracted netlists will carry the kit's default MOS model, which has no gate resistance, so the noise budget
-adds M1's in-finger gate resistance by hand. With 45 fingers of 4.44 um contacted at both ends it is below 1 ohm.
+The extracted netlists will carry the kit's default MOS model, which has no gate resistance, so the noise budget adds
+M1's in-finger gate resistance by hand. With 45 fingers of 4.44 um contacted at both ends it is below 1 ohm.
 
 BYP1 BYP2 = 01 is not a mode and is not simulated. It switches the stage-2 units alone.
