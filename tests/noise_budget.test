@@ -16,25 +16,25 @@ proc rounded {shares} {
 
 # sources from the log
 test noise_budget-1.1 {a source's parts are left out and its total kept} -body {
-    lsort [dict keys [noise_budget::sources [log two_sources.log]]]
+    lsort [dict keys [noise_budget::sources [log two_sources.txt]]]
 } -result {n.xdut.xcore.xm1.nsg13_lv_nmos n.xdut.xcore.xr1.nr1 rsource}
 
 test noise_budget-1.2 {sources that do not add up to the printed total fail} -body {
-    noise_budget::sources [log sum_off.log]
+    noise_budget::sources [log sum_off.txt]
 } -returnCodes error -match glob -result {the sources add up to 1.3e-08 V/rtHz, not the printed 1.4*}
 
 test noise_budget-1.3 {a log without onoise_spectrum fails} -body {
-    noise_budget::sources [log no_spectrum.log]
+    noise_budget::sources [log no_spectrum.txt]
 } -returnCodes error -result {the log holds no onoise_spectrum}
 
 # shares
 test noise_budget-2.1 {each share is its power over the source's at 290 K} -body {
-    set shares [noise_budget::budget [noise_budget::sources [log two_sources.log]] 290]
+    set shares [noise_budget::budget [noise_budget::sources [log two_sources.txt]] 290]
     list [format %.4f [dict get $shares m1]] [format %.4f [dict get $shares load1]]
 } -result {0.0625 0.1111}
 
 test noise_budget-2.2 {at 358.15 K the source's own noise is scaled down to 290 K} -body {
-    set shares [noise_budget::budget [noise_budget::sources [log two_sources.log]] 358.15]
+    set shares [noise_budget::budget [noise_budget::sources [log two_sources.txt]] 358.15]
     format %.4f [dict get $shares m1]
 } -result 0.0772
 
@@ -49,7 +49,7 @@ test noise_budget-2.4 {a source in no group is counted as other, not dropped} -b
 } -result 0.09
 
 test noise_budget-2.5 {a log without the source resistor fails} -body {
-    noise_budget::budget [noise_budget::sources [log no_source.log]] 290
+    noise_budget::budget [noise_budget::sources [log no_source.txt]] 290
 } -returnCodes error -result {no noise of the source resistor rsource}
 
 # the deck
