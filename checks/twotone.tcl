@@ -138,10 +138,15 @@ proc twotone::analyse {times values f1 f2 pin_dbm} {
     }
     set floor_dbm [dbm $floor]
 
+    # compared as amplitudes, so that an empty record fails here and not in a logarithm
     set im3 [expr {max($im3_low, $im3_high)}]
-    if {$im3 < $floor_dbm + $floor_margin_db} {
+    set product [expr {max([lindex $amplitudes $lower], [lindex $amplitudes $upper])}]
+    if {$product <= $floor * 10 ** ($floor_margin_db / 20.0)} {
         error "IM3 at [format %.2f $im3] dBm is within $floor_margin_db dB of the numerical floor\
             at [format %.2f $floor_dbm] dBm"
+    }
+    if {min([lindex $amplitudes $low], [lindex $amplitudes $high]) <= $product} {
+        error "a fundamental at [format %.2f [expr {min($fund_low, $fund_high)}]] dBm is no larger than IM3"
     }
     set fund [expr {($fund_low + $fund_high) / 2.0}]
     return [dict create pin_dbm $pin_dbm fund_dbm $fund im3_low_dbm $im3_low im3_high_dbm $im3_high \
@@ -158,7 +163,7 @@ proc twotone::intercept {records} {
     set powers {}
     foreach record $records {
         set pin [dict get $record pin_dbm]
-        if {$pin in $powers} {
+        if {[lsearch -exact -real $powers $pin] >= 0} {
             error "the slope fit needs two different input powers, not $pin dBm twice"
         }
         lappend powers $pin
