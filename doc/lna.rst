@@ -453,6 +453,54 @@ is highest there. The step falls short of the drawn 23.5 dB by 0.6 to 1.1 dB, an
 simulated steps. The cause of the shortfall was not studied. The fault ``bypass1_dead`` puts the always-on unit on the
 switched line, so bypass-I passes nothing, and the step reads 60 to 65 dB, which row bypass1_step_db catches.
 
+Linearity
+~~~~~~~~~
+
+IIP3 comes from a two-tone transient and a coherent FFT. ``twotone`` places the tones on the 10 MHz grid nearest the
+band centre (1.90 and 1.91 GHz in band 0, 2.73 and 2.74 GHz in band 7), at -40 dBm of available power each from a 50
+ohm source, into a 50 ohm load. After 40 ns of settling it keeps exactly 100 ns, linearised to 8192 points of
+12.207 ps, so both tones and every intermodulation product fall on exact 10 MHz bins and no window function is needed.
+``checks/twotone.tcl`` reads the waveform and takes the transform with tcllib's ``math::fourier::dft``, which uses an
+FFT for a power-of-two count. It reads the fundamentals and both third-order products (2f1 - f2 and 2f2 - f1) as
+powers at 50 ohm and gives IIP3 = Pin + (Pfund - PIM3)/2, with the mean of the two fundamentals and the worse of the two
+products. It stops with a message when a tone lies more than 1e-3 bins off an exact bin, when the record is not a
+power of two or not uniformly sampled, and when the worse product stands less than 10 dB above the largest bin beside
+the cluster of products, which is the record's numerical floor (about -120 dBm here, against IM3 near -73 dBm).
+
+``twotone_check`` repeats band 3 at tt at -45 and -40 dBm per tone, fits lines of slope 1 and 3 through the
+fundamentals and the products, and compares their intercept with the single-power figure at -40 dBm. The bench also
+prints the peak swing of M3's drain current as a share of its bias (row swing_pct, at most 30 %), so that neither test
+level compresses the output stage. The swing is read from the device's own current, a probe that holds on the
+schematic. After extraction the devices are renumbered, so the layout step must read the swing another way. The table
+comes from ``signoff sim signoff/lna.toml twotone --schematic`` at commit df47940.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - corner
+     - IIP3 band 0 (dBm)
+     - IIP3 band 7 (dBm)
+     - swing, worst band (%)
+   * - tt
+     - -10.51
+     - -10.46
+     - 27.9
+   * - ss_hot
+     - -11.20
+     - -11.57
+     - 26.8
+   * - ff_cold
+     - -11.39
+     - -11.00
+     - 27.2
+
+The limit is -15 dBm at every corner in bands 0 and 7, so the least margin is 3.4 dB (ss_hot, band 7). The slope fit
+at band 3 and tt gives -10.27 dBm against -10.27 dBm from the single power (row iip3_agreement_db 0.002 dB, at most
+1.0 dB). In copies of the bench's band-0 run at ff_cold with the input lowered, the swing scaled with the
+input (27.2 %, 19.1 % and 13.4 % at -40, -43 and -46 dBm), so the -40 dBm point is not compressed. ``tests/twotone.test`` checks the script against a memoryless cubic whose IIP3
+is known by hand and against a behavioural cubic simulated in ngspice.
+
 Noise budget
 ~~~~~~~~~~~~
 
