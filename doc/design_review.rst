@@ -42,13 +42,16 @@ Findings of the first review
      - Fourteen two-tone transients cost 34 to 84 minutes on two cores, more than all of CI may take.
      - high
      - One power at bands 0 and 7 in ``twotone``, two powers at band 3 only in ``twotone_check``.
-     - Not built. The LNA benches and a timed two-core CI run (``unbuilt:lna:benches``).
+     - ``lna/benches/twotone.sp`` (six transients) and ``twotone_check.sp`` (two). A run of ``.ci/run`` held to two
+       cores took 5.6 minutes in all, 2.7 of them for the LNA's sign-off (``doc/corners.rst``).
    * - DR5
      - At -35 dBm per tone the stage-2 drain swing reaches 90 % of its bias, so the IIP3 fit uses a compressed
        point.
      - medium
      - A 100 ohm output tap and tones at -45 and -40 dBm, with the drain swing printed.
-     - Not built. Rows iip3_dbm and iip3_agreement_db (``unbuilt:lna:benches``).
+     - Row swing_pct (at most 30 %) reads 25.1 to 27.9 % at -40 dBm on the schematic, and the swing scales with the
+       input. Rows iip3_dbm (least -11.57 dBm against -15 dBm) and iip3_agreement_db (0.002 dB) are met on the
+       schematic.
    * - DR6
      - A 2 kohm gate switch on the cascode adds 0.5 to F - 1 through the M1 drain capacitance, so NF reaches
        3.9 dB at ss_hot.
