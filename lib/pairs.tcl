@@ -170,8 +170,13 @@ proc primitives::pair_options {caller arguments} {
                             nets {DA DB GA GB S B} origin {0 0}} $arguments]
     dict with o {}
     set info [require_mos $caller $o]
-    if {[llength $nets] != 6 || [llength [lsort -unique $nets]] != 6} {
-        error "$caller: nets must be six distinct names {drainA drainB gateA gateB source body}, got \"$nets\""
+    # the source may be the body, every other net stands apart
+    set apart [lrange $nets 0 4]
+    if {[lindex $nets 5] ne [lindex $nets 4]} {
+        lappend apart [lindex $nets 5]
+    }
+    if {[llength $nets] != 6 || [llength [lsort -unique $apart]] != [llength $apart]} {
+        error "$caller: nets must be six names {drainA drainB gateA gateB source body}, distinct except that the source may be the body, got \"$nets\""
     }
     require_origin $caller $origin
 
@@ -245,6 +250,18 @@ proc primitives::pair_draw {caller name primitive o rows} {
     set x0 [snap [expr {$outer + ([dict get $info tap] eq "n" ? 0.31 : 0) + 0.5}]]
     set trunks [trunks $wires [list $source $drain_a $drain_b $gate_a $gate_b] $x0]
 
+    # source on the body: a via ties each source strap to the ring where it crosses it
+    if {$source eq $body} {
+        lassign [dict get $ring inner] - - inner_right -
+        lassign [dict get $ring bbox] - - outer_right -
+        foreach wire $wires {
+            lassign $wire net x1 y1 y2
+            if {$net eq $source} {
+                via via1 [expr {($inner_right + $outer_right) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+            }
+        }
+    }
+
     lassign $origin ox oy
     set placed [close_child $parent $child $name $primitive $origin]
 
@@ -254,9 +271,12 @@ proc primitives::pair_draw {caller name primitive o rows} {
         lassign $trunk x y
         dict set pins $net [pin $net metal3 [snap [expr {$x + $ox}]] [snap [expr {$y - 0.15 + $oy}]]]
     }
-    lassign [dict get $ring bbox] rx1 ry1 rx2 -
-    lassign [dict get $ring inner] - iy1 - -
-    dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
+    # a body on the source is pinned on the trunk alone, so that a missing tie fails LVS
+    if {$source ne $body} {
+        lassign [dict get $ring bbox] rx1 ry1 rx2 -
+        lassign [dict get $ring inner] - iy1 - -
+        dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
+    }
 
     return [dict create cell $child instance $name bbox $placed pins $pins]
 }
