@@ -53,13 +53,40 @@ an NMOS pair gets a p+ ring.
      - gap in um between the drawn devices and the inner edge of the guard ring, at least 0.3
    * - ``-nets``
      - {DA DB GA GB S B}
-     - six distinct pin names: drain A, drain B, gate A, gate B, common source, body (ring)
+     - six pin names: drain A, drain B, gate A, gate B, common source, body (ring). They must be distinct, except
+       that the source may be the body.
    * - ``-origin``
      - {0 0}
      - position of the child cell in the parent, um
 
 The proc returns a dict with ``cell``, ``instance``, ``bbox`` (um, in the parent) and ``pins`` (net to ``{x y layer}``).
 Drains, gates and source are pinned on metal3 at their trunks and the body on metal1 at the ring's lower side.
+
+Source on the body
+~~~~~~~~~~~~~~~~~~
+
+The source may be named as the body, for a PMOS pair whose source is its n-well or an NMOS switch pair, or a pair
+without a tail, whose source is VSS. The proc then ties the ring to the source itself with a via1 wherever a source
+strap crosses the ring's right side, and the strap carries the tie on to the source trunk. The net is pinned on the
+trunk only, so a tie that is missing leaves the ring unlabelled and fails LVS. Any other repeated net (a drain on a
+gate, the two drains joined, the body on a drain or a gate) stops the proc with an error that names ``nets``. The
+cases are listed in ``tests/cases/pairs_body/nets.txt`` and run by ``tests/pairs_body.test``.
+
+The test cell ``pair_body_test`` holds a PMOS ``pair_centroid`` of 16/1 um per device in 8 fingers with its source on
+its n-well (S), and beside it an NMOS ``pair_interdigitated`` of 8/0.5 um per device in 4 fingers with its source on
+VSS. The NMOS pair's p+ ring is the cell's only substrate tie. ``signoff run signoff/primitives.toml`` on commit
+183d66a ended SIGNOFF PASS, with drc, lvs and pex passed for the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - cell
+     - area (um²)
+     - wiring (fF)
+   * - pair_body_test
+     - 295.34
+     - 58.89
 
 Guard ring
 ----------
