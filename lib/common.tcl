@@ -151,9 +151,200 @@ proc primitives::find {types bbox} {
     return $found
 }
 
-# via stacks, 0.2 um squares centred on a point
-proc primitives::via {name x y} {
-    paint_rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# via stacks
+
+namespace eval primitives {
+    # metals that a stack joins, with the kit's names and minimum areas in um2
+    variable stack_metals {
+        metal1 {name Metal1 area 0.09}
+        metal2 {name Metal2 area 0.144}
+        metal3 {name Metal3 area 0.144}
+        metal4 {name Metal4 area 0.144}
+        metal5 {name Metal5 area 0.144}
+        metal6 {name TopMetal1 area 0}
+    }
+
+    # cut size, space, space in arrays over 3 and border of each via level, as the kit's generator takes them
+    variable stack_cuts {
+        via1 {name Via1 rule {0.19 0.22 0.29 0.005}}
+        via2 {name Via2 rule {0.19 0.22 0.29 0.005}}
+        via3 {name Via3 rule {0.19 0.22 0.29 0.005}}
+        via4 {name Via4 rule {0.19 0.22 0.29 0.005}}
+        via5 {name TopVia1 rule {0.42 0.42 0.42 0.10}}
+    }
+}
+
+# VIA X Y paints a bare 0.2 um via square on a point, for wires that already
+# enclose it; BOTTOM TOP X Y ?options? draws the kit's via stack between two metals
+proc primitives::via {args} {
+    if {[llength $args] == 3} {
+        lassign $args name x y
+        if {$name ni {via1 via2 via3 via4 via5 via6}} {
+            error "via: name must be a via layer from via1 to via6, got \"$name\""
+        }
+        paint_rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        return
+    }
+    if {[llength $args] < 4} {
+        error "via: expected NAME X Y or BOTTOM TOP X Y ?options?, got \"$args\""
+    }
+    return [via_stack {*}$args]
+}
+
+# magic's name of a served metal, given either name
+proc primitives::stack_metal {caller parameter value} {
+    variable stack_metals
+    dict for {metal info} $stack_metals {
+        if {$value eq $metal || $value eq [dict get $info name]} {
+            return $metal
+        }
+    }
+    set known [join [lmap {metal info} $stack_metals {dict get $info name}] {, }]
+    error "$caller: $parameter metal \"$value\" does not exist in a stack (known: $known, or metal1 to metal6)"
+}
+
+# most cuts of one via level across a length of via area
+proc primitives::cuts_across {length rule} {
+    lassign $rule cut space wide border
+    set count [expr {int(floor(($length - 2 * $border + $space) / ($cut + $space) + 1e-6))}]
+    if {$count > 3} {
+        set count [expr {max(3, int(floor(($length - 2 * $border + $wide) / ($cut + $wide) + 1e-6)))}]
+    }
+    return $count
+}
+
+proc primitives::via_stack {bottom top x y args} {
+    variable stack_metals
+    variable stack_cuts
+    set caller via
+    set o [options $caller {cuts 1 size ""} $args]
+    dict with o {}
+
+    # metals and point
+    set bottom [stack_metal $caller bottom $bottom]
+    set top [stack_metal $caller top $top]
+    set metals [dict keys $stack_metals]
+    set low [lsearch $metals $bottom]
+    set high [lsearch $metals $top]
+    if {$low >= $high} {
+        error "$caller: bottom = $bottom is not below top = $top"
+    }
+    foreach name {x y} value [list $x $y] {
+        require_number $caller $name $value
+        if {![on_grid $value]} {
+            error "$caller: $name = $value is off the 0.005 um grid"
+        }
+    }
+
+    # cuts of each via level
+    set levels [lrange [dict keys $stack_cuts] $low [expr {$high - 1}]]
+    if {$size ne "" && [dict exists $args -cuts]} {
+        error "$caller: cuts = [list $cuts] and size = [list $size] both given, give one"
+    }
+    set columns {}
+    set rows {}
+    if {$size eq ""} {
+        if {[llength $cuts] ni {1 2}} {
+            error "$caller: cuts must be N or {NX NY}, got \"$cuts\""
+        }
+        foreach count $cuts {
+            require_integer $caller cuts $count 1
+        }
+        foreach level $levels {
+            lappend columns [lindex $cuts 0]
+            lappend rows [lindex $cuts end]
+        }
+    } else {
+        if {[llength $size] ni {1 2}} {
+            error "$caller: size must be W or {W H} in um, got \"$size\""
+        }
+        foreach length $size {
+            require_number $caller size $length
+        }
+        foreach level $levels {
+            set rule [dict get $stack_cuts $level rule]
+            set across [cuts_across [lindex $size 0] $rule]
+            set down [cuts_across [lindex $size end] $rule]
+            if {$across < 1 || $down < 1} {
+                lassign $rule cut - - border
+                error "$caller: size = [list $size] holds no [dict get $stack_cuts $level name] cut, which needs [expr {$cut + 2 * $border}] um"
+            }
+            lappend columns $across
+            lappend rows $down
+        }
+    }
+
+    # the kit's generated via in a scratch cell
+    select clear
+    set parent [cellname list self]
+    if {$parent eq ""} {
+        error "$caller: no cell is being edited"
+    }
+    set scratch ${parent}_via
+    if {[lsearch -exact [cellname list allcells] $scratch] >= 0} {
+        error "$caller: cell $scratch exists already"
+    }
+    load $scratch -silent
+    sg13g2::via_draw [list metalbot $bottom metaltop $top nxcuts $columns nycuts $rows orient default pattern none]
+    select top cell
+    set extent [select bbox]
+    select clear
+
+    # each metal with the cuts in it, grown to its minimum area
+    set shapes {}
+    set grown {}
+    for {set index $low} {$index <= $high} {incr index} {
+        set metal [lindex $metals $index]
+        set types [list $metal]
+        if {$index > $low} {
+            lappend types via$index
+        }
+        if {$index < $high} {
+            lappend types via[expr {$index + 1}]
+        }
+        lassign [find $types $extent] x1 y1 x2 y2
+        set width [expr {$x2 - $x1}]
+        set height [expr {$y2 - $y1}]
+        set area [dict get $stack_metals $metal area]
+
+        # the generator leaves the end metals under their minimum area, because it
+        # expects wires on them, so extend them along their long side
+        if {$width * $height < $area - 1e-9} {
+            if {$width >= $height} {
+                set half [expr {ceil($area / $height / 0.01 - 1e-6) * 0.005}]
+                set x1 [expr {($x1 + $x2) / 2.0 - $half}]
+                set x2 [expr {$x1 + 2 * $half}]
+            } else {
+                set half [expr {ceil($area / $width / 0.01 - 1e-6) * 0.005}]
+                set y1 [expr {($y1 + $y2) / 2.0 - $half}]
+                set y2 [expr {$y1 + 2 * $half}]
+            }
+            lappend grown $metal
+        }
+        dict set shapes $metal [lmap value [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]] {snap $value}]
+    }
+
+    # place it flat on the point
+    load $parent -silent
+    rect $x $y $x $y
+    getcell $scratch child 0 0
+    identify via_scratch
+    select cell via_scratch
+    flatten -doinplace
+    select clear
+
+    # magic crashes in a later drc run if a cell goes with checks still queued on it
+    drc catchup
+    cellname delete $scratch -noprompt
+    foreach metal $grown {
+        paint_rect $metal {*}[dict get $shapes $metal]
+    }
+
+    set bbox ""
+    dict for {metal shape} $shapes {
+        set bbox [union $bbox $shape]
+    }
+    return [dict create bbox $bbox metals $shapes]
 }
 
 # a pin: a metal patch in the current cell with its label on it
