@@ -280,10 +280,15 @@ proc primitives::via_stack {bottom top x y args} {
     if {$parent eq ""} {
         error "$caller: no cell is being edited"
     }
-    set scratch ${parent}_via
+    set scratch ${parent}_via_scratch
     if {[lsearch -exact [cellname list allcells] $scratch] >= 0} {
         error "$caller: cell $scratch exists already"
     }
+
+    # Magic crashes in a later drc run if a cell is deleted with checks still
+    # queued on it, so the scratch cell is drawn with drc off.
+    set checking [drc status]
+    drc off
     load $scratch -silent
     sg13g2::via_draw [list metalbot $bottom metaltop $top nxcuts $columns nycuts $rows orient default pattern none]
     select top cell
@@ -326,15 +331,15 @@ proc primitives::via_stack {bottom top x y args} {
 
     # place it flat on the point
     load $parent -silent
+    if {$checking} {
+        drc on
+    }
     rect $x $y $x $y
     getcell $scratch child 0 0
     identify via_scratch
     select cell via_scratch
     flatten -doinplace
     select clear
-
-    # magic crashes in a later drc run if a cell goes with checks still queued on it
-    drc catchup
     cellname delete $scratch -noprompt
     foreach metal $grown {
         paint_rect $metal {*}[dict get $shapes $metal]
