@@ -348,6 +348,77 @@ and vias multiplied by the skin-effect factor at 2.3 GHz, and at each end half o
 to substrate, in series with the model's substrate branch. signoff's lvs extracts the inductor2 with the kit's KLayout
 deck.
 
+Via stacks and pins
+-------------------
+
+``via BOTTOM TOP X Y ?options?`` draws a via stack between any two metals from Metal1 to TopMetal1, centred on the
+point X Y (um, on the 0.005 um grid), flat in the cell being edited. The stack is the kit's own generated via
+(``sg13g2::via_draw``), drawn in a scratch cell and flattened onto the point. The generator encloses every cut by
+0.05 um at its ends, across Metal1, Metal3 and Metal5 and along Metal2 and Metal4, and keeps the inner metals at
+their minimum area. It leaves the two end metals as small as the cuts allow because it expects wires on them, so
+``via`` extends each end metal along its long side to its minimum area. The stack then passes the kit's KLayout
+deck alone, with no wire on it. BOTTOM and TOP take Magic's names (metal1 to metal6) or the kit's (Metal1 to
+Metal5, TopMetal1), and BOTTOM must lie below TOP.
+
+.. code-block:: tcl
+
+   primitives::via metal1 metal4 12.5 3.0
+   primitives::via Metal2 TopMetal1 20 3 -cuts {2 1}
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - option
+     - default
+     - meaning
+   * - ``-cuts``
+     - 1
+     - cuts on every via level, N for N x N or {NX NY}, each 1 or more
+   * - ``-size``
+     - none
+     - W or {W H} in um. Every via level takes as many cuts as fit in W x H of via area, and the call fails if one
+       level fits none (0.2 um for Via1 to Via4, 0.62 um for TopVia1). Only one of ``-cuts`` and ``-size`` may be
+       given.
+
+The proc returns a dict with ``bbox`` (um) and ``metals``, each metal of the stack with its rectangle
+``{llx lly urx ury}``. With one cut a stack covers 0.72 x 0.72 um up to Metal5 (0.43 x 0.72 um from Metal1 to
+Metal2), and 1.64 x 1.64 um, the least TopMetal1 width, when it reaches TopMetal1. A bad metal name, a BOTTOM that
+is not below TOP, a cut count under 1 or an off-grid point stops the proc before anything is drawn, with an error
+that names the parameter and its value. The cases are in ``tests/magic/via.tcl``.
+
+``via NAME X Y`` with a via layer (via1 to via6) paints a bare 0.2 um square of that layer and nothing else. The
+procs use it inside wires that already enclose the cut and meet the area rules. Alone, or on a wire that ends on
+it, it fails the kit's deck: a Metal1 to Metal4 stack of bare squares between a Metal1 wire and a 0.2 um Metal4
+wire that ends on it fails M2.d, M3.d, M2.c1, M3.c1, M4.c1, V2.c1 and V3.c1, and the same stack drawn by the first
+form passes (``tests/via.test``, through ``signoff run tests/cases/via/stacks.toml --only drc``).
+
+``pin NAME LAYER X Y`` paints a 0.2 um square of LAYER (Magic's name) centred on the point, labels it NAME and
+returns ``{X Y LAYER}``. The square is under the minimum area of every metal, so a pin must sit on drawn metal. It
+must also be placed clear of the cuts of a stack, because a label over a cut is attached to the via layer and not
+to the metal.
+
+The test cell ``via_test`` holds all 15 stacks from Metal1 to TopMetal1, one row for each lowest metal on a
+10 x 8 um pitch. Each stack is a net of its own, named after its end metals (M1_M2 to M5_TM1), with a stub of 2 um
+to the left on its lowest metal and of 3 um to the right on its highest, each with a pin at its far end. Sign-off
+of an analog cell needs a device in the schematic, so a 2 x 2 um cap_cmim unit (``cap_group``) sits apart on pins
+CT and CB. By ``signoff run signoff/primitives.toml`` on commit 1548c21, which ended SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - check
+     - result
+   * - drc
+     - no violation
+   * - lvs
+     - 1 device and 17 ports match
+   * - pex
+     - 9.09 fF of wiring
+   * - area
+     - 2154.7 um²
+
 Test cells
 ----------
 

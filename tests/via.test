@@ -85,7 +85,7 @@ test via-2.22 {a stack of two by two cuts from Metal1 to TopMetal1 spans the Top
     said cuts_two
 } -result {6.525 -4.8 8.625 -2.7}
 
-test via-2.23 {a size of 1.5 um takes two cuts a side, 0.61 um of via area and its enclosures} -body {
+test via-2.23 {a size of 1.5 um takes three cuts a side, 1.02 um of via area in 1.11 um of metal} -body {
     said size_square
 } -result {9.04 -5.305 10.15 -4.195}
 
