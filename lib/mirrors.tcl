@@ -2,9 +2,16 @@ namespace eval primitives {
     variable strip_gap 0.6
 }
 
-proc primitives::mirror_options {caller arguments} {
-    set o [options $caller {device sg13_lv_nmos w 4 l 1 fingers 2 ratios {1 4} dummies 1 ring_spacing 0.5
-                            nets {REF OUT S B} bias self origin {0 0}} $arguments]
+proc primitives::mirror_options {caller form arguments} {
+    set defaults {device sg13_lv_nmos w 4 l 1 fingers 2 ratios {1 4} dummies 1 ring_spacing 0.5
+                  nets {REF OUT S B} origin {0 0}}
+    if {$form eq "cascode"} {
+        dict set defaults bias self
+    }
+    set o [options $caller $defaults $arguments]
+    if {$form ne "cascode"} {
+        dict set o bias self
+    }
     dict with o {}
     set info [require_mos $caller $o]
 
@@ -30,10 +37,19 @@ proc primitives::mirror_options {caller arguments} {
     if {$bias ni {self external}} {
         error "$caller: bias must be self or external, got \"$bias\""
     }
+
+    # source and body may be one net, every other name stands alone
     set count [expr {[llength $ratios] + ($bias eq "external" ? 3 : 2)}]
-    if {[llength $nets] != $count || [llength [lsort -unique $nets]] != $count} {
-        set names [expr {$bias eq "external" ? "{reference outputs... cascode_gate source body}" : "{reference outputs... source body}"}]
-        error "$caller: nets must be $count distinct names $names for ratios \"$ratios\" and bias $bias, got \"$nets\""
+    set distinct [expr {[lindex $nets end-1] eq [lindex $nets end] ? $count - 1 : $count}]
+    if {[llength $nets] != $count || [llength [lsort -unique $nets]] != $distinct} {
+        if {$form ne "cascode"} {
+            set names "{reference outputs... source body} for ratios \"$ratios\""
+        } elseif {$bias eq "external"} {
+            set names "{reference outputs... cascode_gate source body} for ratios \"$ratios\" and bias external"
+        } else {
+            set names "{reference outputs... source body} for ratios \"$ratios\" and bias self"
+        }
+        error "$caller: nets must be $count names $names, distinct but for source and body, which may be one net, got \"$nets\""
     }
     foreach net $nets {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
@@ -44,13 +60,19 @@ proc primitives::mirror_options {caller arguments} {
 
     set finger [finger_width $caller $info $w $fingers]
 
-    # the cascode row holds a source and a drain strap for every branch
+    # the cascode row holds a source and a drain strap for every branch, a simple row the source and every drain
     variable strap_width
     variable strap_space
-    set straps [expr {2 * [llength $ratios]}]
+    if {$form eq "cascode"} {
+        set straps [expr {2 * [llength $ratios]}]
+        set row "the cascode row"
+    } else {
+        set straps [expr {1 + [llength $ratios]}]
+        set row "the row"
+    }
     set needed [expr {$straps * $strap_width + ($straps - 1) * $strap_space + 0.14}]
     if {$finger < $needed - 1e-9} {
-        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for the $straps metal2 straps of the cascode row ([format %.4g $needed] um); use fewer fingers"
+        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for the $straps metal2 straps of $row ([format %.4g $needed] um); use fewer fingers"
     }
     dict set o finger [snap $finger]
     dict set o info $info
@@ -105,11 +127,79 @@ proc primitives::shift_drawn {bbox dx dy} {
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
+# one strip on the common source, dummies at both ends tied to it
+proc primitives::source_row {o sequence gate drains} {
+    dict with o {}
+    set source [lindex $nets end-1]
+    set gates [lrepeat $dummies {dummy top}]
+    set contacts [lrepeat [expr {$dummies + 1}] $source]
+    foreach branch $sequence {
+        lappend gates [list $gate bottom] [list $gate bottom]
+        lappend contacts [lindex $drains $branch] $source
+    }
+    lappend gates {*}[lrepeat $dummies {dummy top}]
+    lappend contacts {*}[lrepeat $dummies $source]
+    return [mos_row $info $finger $l $gates $contacts [list $source {*}$drains]]
+}
+
+# Ring, trunks and pins of a mirror drawn in its child cell, which is closed here.
+# ties holds {side x y} of each strip of dummies that the ring takes.
+proc primitives::mirror_close {o parent child name primitive drawn wires order ties hidden} {
+    dict with o {}
+    lassign [lrange $nets end-1 end] source body
+
+    # ring, then trunks outside it
+    set box [lmap value $drawn {snap $value}]
+    set ring [guard_ring $box -type [dict get $info tap] -spacing $ring_spacing -pin 0]
+    lassign [dict get $ring bbox] rx1 ry1 rx2 ry2
+    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    set outer $rx2
+    set x0 [snap [expr {$outer + ([dict get $info tap] eq "n" ? 0.31 : 0) + 0.5}]]
+    set trunks [trunks $wires $order $x0]
+
+    # dummy strips to the ring on metal1
+    foreach tie $ties {
+        lassign $tie side x y
+        if {$side eq "left"} {
+            paint_rect metal1 [expr {$ix1 - 0.1}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        } else {
+            paint_rect metal1 $x [expr {$y - 0.15}] [expr {$ix2 + 0.1}] [expr {$y + 0.15}]
+        }
+    }
+
+    # source on the body: ring corner to the source trunk on metal2, below every strap
+    if {$source eq $body} {
+        lassign [dict get $trunks $source] x high
+        set y [expr {($ry1 + $iy1) / 2.0}]
+        set corner [expr {($ix2 + $rx2) / 2.0}]
+        via via1 $corner $y
+        paint_rect metal2 [expr {$corner - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        via via2 $x $y
+        paint_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $high
+    }
+
+    lassign $origin ox oy
+    set placed [close_child $parent $child $name $primitive $origin]
+
+    # pins in the parent, on the trunks and the ring
+    set pins {}
+    dict for {net trunk} $trunks {
+        if {$net in $hidden} continue
+        lassign $trunk x y
+        dict set pins $net [pin $net metal3 [snap [expr {$x + $ox}]] [snap [expr {$y - 0.15 + $oy}]]]
+    }
+    if {$source ne $body} {
+        dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
+    }
+
+    return [dict create cell $child instance $name bbox $placed pins $pins]
+}
+
 proc primitives::mirror_cascode {name args} {
     variable strip_gap
     variable bar_height
     set caller mirror_cascode
-    set o [mirror_options $caller $args]
+    set o [mirror_options $caller cascode $args]
     dict with o {}
 
     # nets of each branch
@@ -131,14 +221,20 @@ proc primitives::mirror_cascode {name args} {
     }
     set sequence [centroid_sequence $groups]
 
-    # runs of one branch in the cascode row
-    set runs {}
+    # strips of the cascode row: the dummies, then one run of a branch each, then the dummies
+    set strips {}
+    if {$dummies} {
+        lappend strips {dummy 0}
+    }
     foreach branch $sequence {
-        if {[llength $runs] && [lindex $runs end 0] == $branch} {
-            lset runs end 1 [expr {[lindex $runs end 1] + 1}]
+        if {[llength $strips] && [lindex $strips end 0] == $branch} {
+            lset strips end 1 [expr {[lindex $strips end 1] + 1}]
         } else {
-            lappend runs [list $branch 1]
+            lappend strips [list $branch 1]
         }
+    }
+    if {$dummies} {
+        lappend strips {dummy 0}
     }
     set cascode_straps {}
     foreach middle $middles drain $drains {
@@ -147,25 +243,29 @@ proc primitives::mirror_cascode {name args} {
 
     lassign [open_child $caller $name] parent child
 
-    # cascode row, drawn left to right with one strip per run, because two branches' cascode sources are different nets
+    # Cascode row, drawn left to right with one strip per run, because two branches' cascode sources are
+    # different nets. The dummies stand apart and go to the ring, since a run ends on its cascode source.
     set wires {}
+    set ties {}
     set drawn ""
-    set last [expr {[llength $runs] - 1}]
     set index 0
-    foreach run $runs {
-        lassign $run branch pairs
-        set middle [lindex $middles $branch]
-        set drain [lindex $drains $branch]
-        set before [expr {$index == 0 ? $dummies : 0}]
-        set after [expr {$index == $last ? $dummies : 0}]
-        set gates [lrepeat $before {dummy top}]
-        set contacts [lrepeat [expr {$before + 1}] $middle]
-        for {set i 0} {$i < $pairs} {incr i} {
-            lappend gates [list $cascode_gate bottom] [list $cascode_gate bottom]
-            lappend contacts $drain $middle
+    foreach strip $strips {
+        lassign $strip branch pairs
+        if {$branch eq "dummy"} {
+            set gates [lrepeat $dummies {dummy top}]
+            set contacts [lrepeat [expr {$dummies + 1}] _dummy]
+            set straps {}
+        } else {
+            set middle [lindex $middles $branch]
+            set drain [lindex $drains $branch]
+            set gates {}
+            set contacts [list $middle]
+            for {set i 0} {$i < $pairs} {incr i} {
+                lappend gates [list $cascode_gate bottom] [list $cascode_gate bottom]
+                lappend contacts $drain $middle
+            }
+            set straps $cascode_straps
         }
-        lappend gates {*}[lrepeat $after {dummy top}]
-        lappend contacts {*}[lrepeat $after $middle]
 
         # the generator always draws at the origin, so park the strips drawn so far on the left
         if {$drawn ne ""} {
@@ -173,15 +273,22 @@ proc primitives::mirror_cascode {name args} {
             set away [snap [expr {-[lindex $drawn 2] - $reach - 10.0}]]
             set drawn [shift_drawn $drawn $away 0]
             set wires [shift_wires $wires $away 0]
+            set ties [shift_wires $ties $away 0]
         }
-        set strip [mos_row $info $finger $l $gates $contacts $cascode_straps]
-        set box [dict get $strip bbox]
+        set row [mos_row $info $finger $l $gates $contacts $straps]
+        set box [dict get $row bbox]
         if {$drawn ne ""} {
             set back [snap [expr {[lindex $box 0] - $strip_gap - [lindex $drawn 2]}]]
             set drawn [shift_drawn $drawn $back 0]
             set wires [shift_wires $wires $back 0]
+            set ties [shift_wires $ties $back 0]
         }
-        lappend wires {*}[dict get $strip wires]
+        lappend wires {*}[dict get $row wires]
+        if {$branch eq "dummy"} {
+            lassign $box x1 - x2 -
+            set side [expr {$index == 0 ? "left" : "right"}]
+            lappend ties [list $side [expr {$side eq "left" ? $x2 : $x1}] 0 0]
+        }
         set drawn [union $drawn $box]
         incr index
     }
@@ -191,44 +298,31 @@ proc primitives::mirror_cascode {name args} {
     set dx [snap [expr {-([lindex $drawn 0] + [lindex $drawn 2]) / 2.0}]]
     set drawn [shift_drawn $drawn $dx $pitch]
     set wires [shift_wires $wires $dx $pitch]
+    set ties [lmap tie [shift_wires $ties $dx $pitch] {lrange $tie 0 2}]
 
-    # bottom row, one strip on the common source
-    set gates [lrepeat $dummies {dummy top}]
-    set contacts [lrepeat [expr {$dummies + 1}] $source]
-    foreach branch $sequence {
-        lappend gates [list $bottom_gate bottom] [list $bottom_gate bottom]
-        lappend contacts [lindex $middles $branch] $source
-    }
-    lappend gates {*}[lrepeat $dummies {dummy top}]
-    lappend contacts {*}[lrepeat $dummies $source]
-    set row [mos_row $info $finger $l $gates $contacts [list $source {*}$middles]]
+    # bottom row
+    set row [source_row $o $sequence $bottom_gate $middles]
     lappend wires {*}[dict get $row wires]
     set drawn [union $drawn [dict get $row bbox]]
 
-    # ring, then trunks outside it
-    set box [lmap value $drawn {snap $value}]
-    set ring [guard_ring $box -type [dict get $info tap] -spacing $ring_spacing -pin 0]
-    set outer [lindex [dict get $ring bbox] 2]
-    set x0 [snap [expr {$outer + ([dict get $info tap] eq "n" ? 0.31 : 0) + 0.5}]]
     set order [list $source {*}$middles {*}$drains]
     if {$bias eq "external"} {
         lappend order $cascode_gate
     }
-    set trunks [trunks $wires $order $x0]
+    return [mirror_close $o $parent $child $name mirror_cascode $drawn $wires $order $ties $middles]
+}
 
-    lassign $origin ox oy
-    set placed [close_child $parent $child $name mirror_cascode $origin]
+proc primitives::mirror_simple {name args} {
+    set caller mirror_simple
+    set o [mirror_options $caller simple $args]
+    dict with o {}
 
-    # pins in the parent, on the trunks and the ring
-    set pins {}
-    dict for {net trunk} $trunks {
-        if {$net in $middles} continue
-        lassign $trunk x y
-        dict set pins $net [pin $net metal3 [snap [expr {$x + $ox}]] [snap [expr {$y - 0.15 + $oy}]]]
-    }
-    lassign [dict get $ring bbox] rx1 ry1 rx2 -
-    lassign [dict get $ring inner] - iy1 - -
-    dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
-
-    return [dict create cell $child instance $name bbox $placed pins $pins]
+    # one row on the common source, the reference diode connected at its trunk
+    set branches [llength $ratios]
+    set drains [lrange $nets 0 $branches-1]
+    set source [lindex $nets end-1]
+    lassign [open_child $caller $name] parent child
+    set row [source_row $o [centroid_sequence $groups] [lindex $drains 0] $drains]
+    return [mirror_close $o $parent $child $name mirror_simple [dict get $row bbox] [dict get $row wires] \
+        [list $source {*}$drains] {} {}]
 }
