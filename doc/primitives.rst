@@ -103,7 +103,13 @@ equal units. The bottom devices share one diffusion strip on the common source, 
 two-finger pairs, so that every branch has its centroid at the middle of the row (1:4 places O O R O O). The
 cascode row above repeats the order, with a 0.6 um diffusion break between branches because their cascode sources
 are different nodes. Dummy fingers close both ends of each row, and the mirror sits in a guard ring as the pairs
-do.
+do. In the bottom row the dummies share the outer source contact and have every terminal on the source. A run of
+the cascode row ends on its branch's cascode source, so a dummy in the same diffusion would hang on that inner node.
+The cascode row's dummies therefore stand in strips of their own, 0.6 um clear of each end, with every terminal on the
+body through a Metal1 strap to the ring. LVS drops them as shorted devices, and the schematic holds no dummy.
+
+The source may be the body net (a PMOS mirror on VDD, or a tail), for example ``-nets {REF OUT VDD VDD}``. The
+ring's lower right corner is then strapped on Metal2 to the source trunk, and the net is pinned on the trunk only.
 
 With ``-bias self`` the reference is the classic stacked pair of diodes: the cascode gates tie to REF and the bottom
 gates to the node under the reference cascode. With ``-bias external`` the bottom gates tie to REF and the cascode
@@ -144,13 +150,30 @@ gates to a pin that an external bias feeds (wide-swing form).
      - gap in um between the devices and the guard ring, at least 0.3
    * - ``-nets``
      - {REF OUT S B}
-     - reference, one name for each output, the cascode gate for ``-bias external`` only, source, body
+     - reference, one name for each output, the cascode gate for ``-bias external`` only, source, body. Every
+       name is distinct, except that the source may be the body.
    * - ``-origin``
      - {0 0}
      - position of the child cell in the parent, um
 
 The return value is the same dict as for the pairs. REF, the outputs, the cascode gate and the source are pinned on
 metal3, the body on metal1 at the ring.
+
+Simple mirror
+-------------
+
+``mirror_simple NAME ?options?`` draws the same ratio array with one device a branch, for a load or a bias that has
+no headroom for a cascode. At 1.2 V the self-biased cascode costs two gate-source drops, the simple mirror one. The
+devices share one diffusion strip on the common source in the order of the cascode mirror's bottom row, with the
+dummies at the row ends on the source. All gates are strapped to REF, which is joined to the reference drain at its
+trunk, so the reference is diode connected. The mirror sits in a guard ring, and the source may be the body net as
+above.
+
+The options are those of ``mirror_cascode`` without ``-bias``, with the same defaults and checks. The row holds one
+source strap and one drain strap for each branch on Metal2 across each finger, so a 1:4 mirror needs fingers of
+1.48 um or more. ``-nets`` gives the reference, one name for each output, the source and the body. The return value
+is the same dict, with REF, the outputs and the source pinned on metal3 and the body on metal1 at the ring. The
+parameter cases of this proc and the drawn cases of both mirrors are in ``tests/magic/mirror_simple.tcl``.
 
 Resistor array
 --------------
@@ -369,6 +392,8 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
        drawn around it by ``guard_ring``
    * - mirror_cascode_test
      - NMOS cascode mirror 1:4, self biased, units of 12/8 um in 2 fingers, p+ ring
+   * - mirror_simple_test
+     - PMOS simple mirror 1:4, units of 8/4 um in 2 fingers, source and body on VDD, n+ ring in its n-well
    * - res_array_test
      - rppd divider of two 20 kohm halves, each eight 2/19.08 um units in series, one dummy at each end, p+ ring.
        This is the LDO's feedback divider.
@@ -382,8 +407,9 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
        (VSS) around its 30 um keep-out, the LNA's stage-2 load
 
 The figures below come from ``signoff run signoff/primitives.toml`` in ``.ci/run`` on a clean clone of commit
-9231ec7, which ended SIGNOFF PASS. Drc, lvs and pex passed for all eight cells. Wiring is the capacitance that pex
-extracted on the drawn interconnect.
+9231ec7, which ended SIGNOFF PASS. The two mirror rows come from a run of the same command on commit 62cbd09, after
+the cascode row's dummies moved to the ring, which also ended SIGNOFF PASS with drc, lvs and pex passed for all nine
+cells. Wiring is the capacitance that pex extracted on the drawn interconnect.
 
 .. list-table::
    :header-rows: 1
@@ -402,8 +428,11 @@ extracted on the drawn interconnect.
      - 111.30
      - 15.40
    * - mirror_cascode_test
-     - 1704.5
-     - 287.5
+     - 1733.1
+     - 274.4
+   * - mirror_simple_test
+     - 413.0
+     - 63.0
    * - res_array_test
      - 1025.5
      - 117.6
@@ -472,10 +501,10 @@ for the hand estimate. The replica is a kit device in the bench only, which sign
      - value
      - source
    * - error without mismatch, worst corner (ff_cold)
-     - +0.072 %
+     - +0.071 %
      - signoff spec mirror_systematic_error_pct (limit ±0.2 %)
    * - error 3 sigma, 30 samples at tt
-     - 1.31 %
+     - 1.34 %
      - signoff stretch row mirror_ratio_error_pct (goal 2 %, met)
    * - error sigma, 100 seeds at tt
      - 0.41 %
@@ -491,8 +520,45 @@ The estimate takes the current sigma of one unit from the threshold term times g
 terms, and scales it by the square root of 1/1 + 1/4 for one reference unit against four output units. The cascode
 devices are left out, because their mismatch reaches the output divided by their gain. The threshold term is
 0.38 % of the 0.39 % unit sigma. The unit of 96 um² of gate at L = 8 um keeps it in strong inversion at 10 uA
-(Id/gm 104 mV), which lowers the weight of that term, and gives 1.30 % at 3 sigma against the 2 % goal. The extracted error of +0.06 to +0.07 %
+(Id/gm 104 mV), which lowers the weight of that term, and gives 1.30 % at 3 sigma against the 2 % goal. The extracted error of +0.05 to +0.07 %
 comes from the wiring, most likely the drop along the 100 um common-source strap, which joins its trunk at one end.
+
+Simple mirror ratio
+-------------------
+
+The bench ``mirror_simple`` (``cells/benches/mirror_simple.sp``) draws 10 uA out of REF of ``mirror_simple_test``,
+holds OUT at the voltage of REF and prints ``ratio_error_pct`` against 4 times the reference, as the cascode bench
+does. A diode-connected PMOS replica of one unit gives ``id_gm_mv``. REF sits at 0.51 V at tt and 0.40 V at ss_hot,
+a source-gate drop of 0.69 and 0.74 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - figure
+     - value
+     - source
+   * - error without mismatch, tt / ss_hot / ff_cold
+     - +0.029 / +0.028 / +0.031 %
+     - signoff spec mirror_simple_systematic_error_pct (limit ±0.2 %)
+   * - error 3 sigma, 30 samples at tt
+     - 0.57 %
+     - signoff stretch row mirror_simple_ratio_error_pct (goal 2 %, met)
+   * - error sigma, 30 seeds at tt
+     - 0.29 %
+     - ``tests/mirror_simple.test``
+   * - error sigma, Pelgrom estimate at tt
+     - 0.26 %
+     - ``tclsh analysis/pelgrom.tcl -device sg13_lv_pmos -w 8 -l 4 -ratios "1 4" -id_gm 0.179``
+   * - Id/gm of one unit at 10 uA, tt
+     - 179 mV
+     - the bench
+
+The estimate is that of the cascode mirror with the PMOS terms. The threshold term is 0.22 % of the 0.24 % unit
+sigma. The test fails when the 30-seed sigma and the estimate differ by more than a factor of 1.4 either way. With
+30 samples a correct estimate passes about 99 times in 100, and a true sigma twice the estimate about 3 times in 1000.
+The PMOS terms of the kit are smaller than the NMOS ones, and the high Id/gm of a PMOS at L = 4 um lowers the
+threshold term further, so units of 32 um² meet the goal with room.
 
 Divider ratio
 -------------
