@@ -392,6 +392,9 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
        drawn around it by ``guard_ring``
    * - mirror_cascode_test
      - NMOS cascode mirror 1:4, self biased, units of 12/8 um in 2 fingers, p+ ring
+   * - mirror_cascode_pmos_test
+     - PMOS cascode mirror 1:2, self biased, units of 4/1 um in 2 fingers, source and body on VDD, n+ ring in its
+       n-well. LVS checks the tie from the ring to the source trunk.
    * - mirror_simple_test
      - PMOS simple mirror 1:4, units of 8/4 um in 2 fingers, source and body on VDD, n+ ring in its n-well
    * - res_array_test
@@ -407,8 +410,8 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
        (VSS) around its 30 um keep-out, the LNA's stage-2 load
 
 The figures below come from ``signoff run signoff/primitives.toml`` in ``.ci/run`` on a clean clone of commit
-9231ec7, which ended SIGNOFF PASS. The two mirror rows come from a run of the same command on commit 62cbd09, after
-the cascode row's dummies moved to the ring, which also ended SIGNOFF PASS with drc, lvs and pex passed for all nine
+9231ec7, which ended SIGNOFF PASS. The three mirror rows come from a run of the same command on commit ba80f06, after
+the cascode row's dummies moved to the ring, which also ended SIGNOFF PASS with drc, lvs and pex passed for all ten
 cells. Wiring is the capacitance that pex extracted on the drawn interconnect.
 
 .. list-table::
@@ -430,6 +433,9 @@ cells. Wiring is the capacitance that pex extracted on the drawn interconnect.
    * - mirror_cascode_test
      - 1733.1
      - 274.4
+   * - mirror_cascode_pmos_test
+     - 172.0
+     - 36.0
    * - mirror_simple_test
      - 413.0
      - 63.0
