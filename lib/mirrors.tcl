@@ -167,7 +167,7 @@ proc primitives::mirror_close {o parent child name primitive drawn wires order t
         }
     }
 
-    # source on the body: ring corner to the source trunk on metal2, below every strap
+    # source tied to the ring, on metal2 below every strap
     if {$source eq $body} {
         lassign [dict get $trunks $source] x high
         set y [expr {($ry1 + $iy1) / 2.0}]
@@ -227,7 +227,7 @@ proc primitives::mirror_cascode {name args} {
         lappend strips {dummy 0}
     }
     foreach branch $sequence {
-        if {[llength $strips] && [lindex $strips end 0] == $branch} {
+        if {[llength $strips] && [lindex $strips end 0] eq $branch} {
             lset strips end 1 [expr {[lindex $strips end 1] + 1}]
         } else {
             lappend strips [list $branch 1]
