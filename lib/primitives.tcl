@@ -10,7 +10,7 @@ namespace eval primitives {
                       wmin 0.15 lmin 0.13 gate pfet diff {pdiff pdc} tap n}
     }
 
-    namespace export pair_interdigitated pair_centroid guard_ring mirror_cascode res_array cap_array switched_cap spiral_octagon
+    namespace export pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple res_array cap_array switched_cap spiral_octagon
 }
 
 source [file join $primitives::here common.tcl]

@@ -45,6 +45,10 @@ foreach name {fingers_zero fingers_text split_abab split_centroid w_under_min w_
     test primitives-1.$number "$name" -body [list verdict $name] -result ok
 }
 
+test primitives-1.99 {the case runner fails a Tcl error that only holds the parameter's letter} -body {
+    verdict runner_tcl_error
+} -result fail
+
 # mirror row order, plain Tcl
 source [file join $root lib mirrors.tcl]
 

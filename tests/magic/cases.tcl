@@ -13,7 +13,9 @@ proc run_bad_cases {cases} {
 
         # an empty cell reports a box of one grid step
         set empty [expr {$x2 - $x1 <= 0.005 && $y2 - $y1 <= 0.005}]
-        if {[string first $parameter $message] < 0} {
+        # the parameter as a whole word, so that a one-letter name is not found inside a Tcl error
+        set word [regsub -all {[][\\.*+?(){}^$|]} $parameter {\\&}]
+        if {[string match "invalid command name*" $message] || ![regexp "(^|\[^A-Za-z0-9_\])${word}(\[^A-Za-z0-9_\]|\$)" $message]} {
             puts "case $name: fail: message does not name $parameter: $message"
         } elseif {[cellname list allcells] ne $before || !$empty} {
             puts "case $name: fail: something was drawn"

@@ -43,6 +43,9 @@ set cases {
 
 run_bad_cases $cases
 
+# the runner itself: a Tcl error that happens to hold the parameter's letter names no parameter
+run_bad_cases {runner_tcl_error l {primitives::no_such_proc xpair -l 1}}
+
 # a pmos pair and a ring drawn for real, judged by magic's own rules
 load drawn -silent
 if {[catch {
