@@ -467,6 +467,9 @@ products. It stops with a message when a tone lies more than 1e-3 bins off an ex
 power of two or not uniformly sampled, and when the worse product stands less than 10 dB above the largest bin beside
 the cluster of products, which is the record's numerical floor (about -120 dBm here, against IM3 near -73 dBm).
 
+Outside sign-off, ``make sim BENCH=twotone`` runs the deck alone, and ``tclsh checks/twotone.tcl -dir build/sim/twotone``
+reads its IIP3.
+
 ``twotone_check`` repeats band 3 at tt at -45 and -40 dBm per tone, fits lines of slope 1 and 3 through the
 fundamentals and the products, and compares their intercept with the single-power figure at -40 dBm. The bench also
 prints the peak swing of M3's drain current as a share of its bias (row swing_pct, at most 30 %), so that neither test

@@ -35,6 +35,7 @@ echo swing_pct = $&swing_pct
 linearize v(rfout)
 wrdata twotone_1.txt v(rfout)
 echo "f1_hz = $&f1" > twotone.tones
+echo f1_hz = $&f1
 echo "f2_hz = $&f2" >> twotone.tones
 echo "record = twotone_1.txt $&pin" >> twotone.tones
 .endc

@@ -20,6 +20,7 @@ rload rfout 0 50
 
 .control
 echo "f1_hz = $&f1" > twotone.tones
+echo f1_hz = $&f1
 echo "f2_hz = $&f2" >> twotone.tones
 let record = 0
 foreach power -45 -40
