@@ -29,40 +29,6 @@ set cases {
 
 run_bad_cases $cases
 
-# Devices of the flat extraction of a cell as sorted {model terminal nets}
-# entries, with every net that carries no label named mid.
-proc devices {cell} {
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice -o $cell.spice
-    set channel [open $cell.spice]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match X* [lindex $words 0]]} continue
-        set model [lsearch -inline -regexp $words {^sg13_lv_[np]mos$}]
-        set nets [lmap net [lrange $words 1 4] {expr {[regexp {^[A-Z]+$} $net] ? $net : "mid"}}]
-
-        # drain and source are interchangeable
-        if {[string compare [lindex $nets 0] [lindex $nets 2]] > 0} {
-            set nets [list [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 3]]
-        }
-        lappend found [list $model {*}$nets]
-    }
-    return [lsort $found]
-}
-
-proc tally {entries} {
-    set counts {}
-    foreach entry $entries {
-        dict incr counts $entry
-    }
-    return [lsort -stride 2 [dict get $counts]]
-}
-
 # mirrors drawn for real, judged by magic's own rules and by extraction
 set drawn {
     drawn_simple_nmos mirror_simple {}
