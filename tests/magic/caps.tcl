@@ -31,13 +31,7 @@ run_bad_cases $cases
 # Terminal nets of every cap_cmim in the flat extraction of a cell, as sorted
 # {top bottom count} entries.
 proc caps_in {cell} {
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice -o $cell.spice
-    set channel [open $cell.spice]
-    set text [read $channel]
-    close $channel
+    set text [flat_netlist $cell]
     set counts {}
     foreach {-> top bottom} [regexp -all -inline -line {^X\S*\s+(\S+)\s+(\S+)\s+cap_cmim\M} $text] {
         dict incr counts [list $top $bottom]

@@ -35,9 +35,8 @@ proc drc_errors {} {
     return $errors
 }
 
-# Devices of the flat extraction of a cell as sorted {model terminal nets}
-# entries, with every net that carries no label named mid.
-proc devices {cell} {
+# text of the flat extraction of the cell being edited, written as CELL.spice
+proc flat_netlist {cell} {
     extract all
     ext2spice lvs
     ext2spice hierarchy off
@@ -45,6 +44,13 @@ proc devices {cell} {
     set channel [open $cell.spice]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Devices of the flat extraction of a cell as sorted {model terminal nets}
+# entries, with every net that carries no label named mid.
+proc devices {cell} {
+    set text [flat_netlist $cell]
     set found {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]

@@ -29,13 +29,7 @@ run_bad_cases $cases
 # Resistor chains between pins in the flat extraction of a cell, as sorted
 # {pin pin units} entries. Inner nodes must join exactly two units.
 proc chains {cell pins} {
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice -o $cell.spice
-    set channel [open $cell.spice]
-    set text [read $channel]
-    close $channel
+    set text [flat_netlist $cell]
 
     set ends {}
     set links {}
