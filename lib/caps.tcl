@@ -50,9 +50,7 @@ proc primitives::cap_options {caller arguments} {
 
     # the strip and the metal5 space of wide plates (M5.f) share the gap
     require_number $caller spacing $spacing [expr {$cap_strip + 0.6}]
-    if {![on_grid $spacing]} {
-        error "$caller: spacing must lie on the 0.005 um grid"
-    }
+    require_grid $caller spacing $spacing
     require_origin $caller $origin
 
     set grid [cap_grid $ratios]
@@ -342,7 +340,8 @@ proc primitives::cap_array {name args} {
     set y0 [lindex $ys 0]
     paint_rect metal5 [expr {$x0 - 1.4}] [expr {$y0 - 0.5}] $x0 [expr {$y0 + 0.5}]
     paint_rect via5 [expr {$x0 - 1.31}] [expr {$y0 - 0.31}] [expr {$x0 - 0.69}] [expr {$y0 + 0.31}]
-    paint_rect metal6 [expr {$x0 - 1.63}] [expr {$y0 - $half}] [expr {[lindex $xs 0] - $hw + 0.2}] [expr {$y0 + $half}]
+    set tie_rect [list [expr {$x0 - 1.63}] [expr {$y0 - $half}] [expr {[lindex $xs 0] - $hw + 0.2}] [expr {$y0 + $half}]]
+    paint_rect metal6 {*}$tie_rect
     set tie [list [snap [expr {$x0 - 1.0}]] $y0]
 
     # The common top plate runs on topmetal2 strips that cover every active unit
@@ -365,8 +364,8 @@ proc primitives::cap_array {name args} {
     }
     set spine_left [expr {[lindex $xs 1] - $strip_width / 2.0}]
     set spine_right [expr {[lindex $xs end-1] + $strip_width / 2.0}]
-    paint_rect metal7 $spine_left $active_top $spine_right [expr {$active_top + 2.0}]
-    set top_pin [list [snap [expr {($spine_left + $spine_right) / 2.0}]] [snap [expr {$active_top + 1.0}]]]
+    set spine [list $spine_left $active_top $spine_right [expr {$active_top + 2.0}]]
+    paint_rect metal7 {*}$spine
 
     # bottom plates to one metal4 track per group and row
     set ring_right [expr {[lindex $xs end] + $hw + $cap_surround}]
@@ -402,35 +401,35 @@ proc primitives::cap_array {name args} {
         }
     }
 
-    # metal3 trunk for each bottom net right of the ring
+    # Metal3 trunk for each bottom net right of the ring. The metal4 tracks of
+    # later groups cross the trunks of earlier ones, so every trunk runs on
+    # below the lowest track to a landing clear of metal4, where it is pinned.
+    set h [expr {$cap_track_width / 2.0}]
+    set lowest [tcl::mathfunc::min {*}[concat {*}[dict values $track_ys]]]
+    set landing_top [expr {$lowest - $h - 0.3}]
+    set landing_bottom [expr {$landing_top - 1.0}]
     set bottom_pins {}
     set group 0
     foreach net $bottom_nets {
         set x [dict get $trunk_x $group]
-        set low [tcl::mathfunc::min {*}[dict get $track_ys $group]]
         set high [tcl::mathfunc::max {*}[dict get $track_ys $group]]
-        # a trunk of one track stays above the metal3 minimum area
-        set high [expr {max($high, $low + 0.6)}]
-        set h [expr {$cap_track_width / 2.0}]
-        paint_rect metal3 [expr {$x - $h}] [expr {$low - $h}] [expr {$x + $h}] [expr {$high + $h}]
-        dict set bottom_pins $net [list $x $high]
+        paint_rect metal3 [expr {$x - $h}] $landing_bottom [expr {$x + $h}] [expr {$high + $h}]
+        dict set bottom_pins $net [list [expr {$x - $h}] $landing_bottom [expr {$x + $h}] $landing_top]
         incr group
     }
 
-    lassign $origin ox oy
-    set placed [close_child $parent $child $name cap_array $origin]
+    set placed [place_child $parent $child $name cap_array $origin]
+    lassign [dict get $placed offset] dx dy
 
     # pins in the parent
     set pins {}
-    lassign $top_pin x y
-    dict set pins $top_net [pin $top_net metal7 [snap [expr {$x + $ox}]] [snap [expr {$y + $oy}]]]
-    dict for {net point} $bottom_pins {
-        lassign $point x y
-        dict set pins $net [pin $net metal3 [snap [expr {$x + $ox}]] [snap [expr {$y + $oy}]]]
+    dict set pins $top_net [pin_rect $top_net metal7 [shift_box $spine $dx $dy]]
+    dict for {net rect} $bottom_pins {
+        dict set pins $net [pin_rect $net metal3 [shift_box $rect $dx $dy]]
     }
     lassign $tie x y
-    dict set pins $dummy_net [pin $dummy_net metal6 [snap [expr {$x + $ox}]] [snap [expr {$y + $oy}]]]
+    dict set pins $dummy_net [pin_rect $dummy_net metal6 [shift_box $tie_rect $dx $dy] [list [expr {$x + $dx}] [expr {$y + $dy}]]]
 
-    return [dict create cell $child instance $name bbox $placed pins $pins grid [cap_picture $grid] \
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins grid [cap_picture $grid] \
         units [list $cols $rows] pitch [list $px $py]]
 }

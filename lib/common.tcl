@@ -39,6 +39,17 @@ proc primitives::require_origin {caller origin} {
     if {[llength $origin] != 2 || ![string is double -strict [lindex $origin 0]] || ![string is double -strict [lindex $origin 1]]} {
         error "$caller: origin must be {x y}, got \"$origin\""
     }
+    require_grid $caller origin $origin
+}
+
+# every value of a parameter on the drawing grid, or an error naming it
+proc primitives::require_grid {caller name value} {
+    variable grid
+    foreach number $value {
+        if {![on_grid $number]} {
+            error "$caller: $name = [list $value] is off the $grid um grid"
+        }
+    }
 }
 
 proc primitives::require_ratios {caller ratios} {
@@ -70,9 +81,8 @@ proc primitives::require_mos {caller o} {
     require_integer $caller fingers $fingers 1
     require_integer $caller dummies $dummies 0
     require_number $caller ring_spacing $ring_spacing 0.3
-    if {![on_grid $l] || ![on_grid $ring_spacing]} {
-        error "$caller: l and ring_spacing must lie on the 0.005 um grid"
-    }
+    require_grid $caller l $l
+    require_grid $caller ring_spacing $ring_spacing
     return $info
 }
 
@@ -117,6 +127,11 @@ proc primitives::paint_rect {layers llx lly urx ury} {
     foreach layer $layers {
         paint $layer
     }
+}
+
+proc primitives::shift_box {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 proc primitives::grow {bbox amount} {
@@ -231,9 +246,7 @@ proc primitives::via_stack {bottom top x y args} {
     }
     foreach name {x y} value [list $x $y] {
         require_number $caller $name $value
-        if {![on_grid $value]} {
-            error "$caller: $name = $value is off the 0.005 um grid"
-        }
+        require_grid $caller $name $value
     }
 
     # cuts of each via level
@@ -359,6 +372,44 @@ proc primitives::pin {name layer x y} {
     return [list $x $y $layer]
 }
 
+# A pin labelled at a point of its rectangle, by default the middle, and
+# returned as the rectangle with its layer.
+proc primitives::pin_rect {name layer rect {point ""}} {
+    lassign [lmap value $rect {snap $value}] x1 y1 x2 y2
+    if {$point eq ""} {
+        set point [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    lassign $point x y
+    pin $name $layer [snap $x] [snap $y]
+    return [list $x1 $y1 $x2 $y2 $layer]
+}
+
+namespace eval primitives {
+    # how far the kit's GDS output reaches past these types (pSD around taps,
+    # diffusion and gates, SalBlock around rppd bodies)
+    variable written_margins {
+        {psd psc} 0.03
+        {pdiff pdc} 0.18
+        pfet 0.3
+        pres 0.2
+    }
+}
+
+# box of everything the cell being edited writes to GDS
+proc primitives::written_box {} {
+    variable written_margins
+    select top cell
+    set box [select bbox]
+    select clear
+    foreach {types margin} $written_margins {
+        set found [find $types $box]
+        if {$found ne ""} {
+            set box [union $box [grow $found $margin]]
+        }
+    }
+    return [lmap value $box {snap $value}]
+}
+
 # child cell for one structure, placed in the current cell
 proc primitives::open_child {caller name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
@@ -388,4 +439,26 @@ proc primitives::close_child {parent child name primitive origin} {
     set placed [select bbox]
     select clear
     return $placed
+}
+
+# Place the child being edited so that the lower left corner of all it writes
+# to GDS lands on origin. Returns that box in the parent and the offset of the
+# child's own coordinates.
+proc primitives::place_child {parent child name primitive origin} {
+    property primitive $primitive
+
+    # the kit generators leave their own abutment box, which would be written as prBoundary
+    property FIXED_BBOX {}
+    lassign [written_box] x1 y1 x2 y2
+
+    load $parent -silent
+    lassign $origin ox oy
+    set dx [snap [expr {$ox - $x1}]]
+    set dy [snap [expr {$oy - $y1}]]
+    rect $dx $dy $dx $dy
+    getcell $child child 0 0
+    identify $name
+    select clear
+    set bbox [lmap value [list $ox $oy [expr {$ox + $x2 - $x1}] [expr {$oy + $y2 - $y1}]] {snap $value}]
+    return [dict create bbox $bbox offset [list $dx $dy]]
 }

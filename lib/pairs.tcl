@@ -158,8 +158,9 @@ proc primitives::trunks {wires order x0} {
             set low [expr {$middle - 0.3}]
             set high [expr {$middle + 0.3}]
         }
-        paint_rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-        dict set trunks $name [list $x $high]
+        set rect [list [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high]
+        paint_rect metal3 {*}$rect
+        dict set trunks $name [list $x $high $rect]
         incr index
     }
     return $trunks
@@ -246,14 +247,13 @@ proc primitives::pair_draw {caller name primitive o rows} {
     # ring, then trunks outside it
     set box [lmap value $drawn {snap $value}]
     set ring [guard_ring $box -type [dict get $info tap] -spacing $ring_spacing -pin 0]
-    set outer [lindex [dict get $ring bbox] 2]
-    set x0 [snap [expr {$outer + ([dict get $info tap] eq "n" ? 0.31 : 0) + 0.5}]]
+    set x0 [snap [expr {[lindex [dict get $ring bbox] 2] + 0.5}]]
     set trunks [trunks $wires [list $source $drain_a $drain_b $gate_a $gate_b] $x0]
 
     # source on the body: a via ties each source strap to the ring where it crosses it
     if {$source eq $body} {
         lassign [dict get $ring inner] - - inner_right -
-        lassign [dict get $ring bbox] - - outer_right -
+        lassign [dict get $ring outer] - - outer_right -
         foreach wire $wires {
             lassign $wire net x1 y1 y2
             if {$net eq $source} {
@@ -262,23 +262,21 @@ proc primitives::pair_draw {caller name primitive o rows} {
         }
     }
 
-    lassign $origin ox oy
-    set placed [close_child $parent $child $name $primitive $origin]
+    set placed [place_child $parent $child $name $primitive $origin]
+    lassign [dict get $placed offset] dx dy
 
-    # pins in the parent, on the trunks and the ring
+    # pins in the parent, on the trunks and the ring's left side
     set pins {}
     dict for {net trunk} $trunks {
-        lassign $trunk x y
-        dict set pins $net [pin $net metal3 [snap [expr {$x + $ox}]] [snap [expr {$y - 0.15 + $oy}]]]
+        lassign $trunk x y rect
+        dict set pins $net [pin_rect $net metal3 [shift_box $rect $dx $dy] [list [expr {$x + $dx}] [expr {$y - 0.15 + $dy}]]]
     }
     # a body on the source is pinned on the trunk alone, so that a missing tie fails LVS
     if {$source ne $body} {
-        lassign [dict get $ring bbox] rx1 ry1 rx2 -
-        lassign [dict get $ring inner] - iy1 - -
-        dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
+        dict set pins $body [pin_rect $body metal1 [shift_box [ring_side $ring left] $dx $dy]]
     }
 
-    return [dict create cell $child instance $name bbox $placed pins $pins]
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins]
 }
 
 proc primitives::pair_interdigitated {name args} {

@@ -49,9 +49,7 @@ proc primitives::res_options {caller arguments} {
     }
     require_integer $caller dummies $dummies 0
     require_number $caller ring_spacing $ring_spacing 0.7
-    if {![on_grid $ring_spacing]} {
-        error "$caller: ring_spacing must lie on the 0.005 um grid"
-    }
+    require_grid $caller ring_spacing $ring_spacing
     require_origin $caller $origin
     return $o
 }
@@ -226,7 +224,7 @@ proc primitives::res_array {name args} {
     # p+ ring ties the substrate under the bodies to the body net
     set box [lmap value $drawn {snap $value}]
     set ring [guard_ring $box -type p -spacing $ring_spacing -pin 0]
-    lassign [dict get $ring bbox] rx1 ry1 rx2 -
+    lassign [dict get $ring outer] - - rx2 -
     lassign [dict get $ring inner] - iy1 - iy2
 
     # dummies tied to the ring on metal1, with metal2 over the strip because
@@ -310,7 +308,7 @@ proc primitives::res_array {name args} {
                 }
                 paint_rect via2 [expr {$px1 + 0.05}] [expr {$y - 0.1}] [expr {$px2 - 0.05}] [expr {$y + 0.1}]
             }
-            dict set tracks $side $net [list $x1 $y]
+            dict set tracks $side $net [list $x1 $y $x2]
         }
     }
     dict for {net x} $risers {
@@ -322,22 +320,24 @@ proc primitives::res_array {name args} {
         via via3 $x $y2
     }
 
-    lassign $origin ox oy
-    set placed [close_child $parent $child $name res_array $origin]
+    set placed [place_child $parent $child $name res_array $origin]
+    lassign [dict get $placed offset] dx dy
 
-    # pins in the parent, on the tracks and the ring
+    # Pins in the parent, on the tracks and the ring's left side. A track is
+    # pinned short of the risers, which cross the tracks of other nets on metal4.
     set pins {}
     foreach net $external {
         set side [expr {[dict exists $tracks top $net] ? "top" : "bottom"}]
-        lassign [dict get $tracks $side $net] x y
-        dict set pins $net [pin $net metal3 [snap [expr {$x + 0.15 + $ox}]] [snap [expr {$y + $oy}]]]
+        lassign [dict get $tracks $side $net] x1 y x2
+        set rect [list $x1 [expr {$y - $track_width / 2.0}] [expr {min($x2, $rx2)}] [expr {$y + $track_width / 2.0}]]
+        dict set pins $net [pin_rect $net metal3 [shift_box $rect $dx $dy] [list [expr {$x1 + 0.15 + $dx}] [expr {$y + $dy}]]]
     }
-    dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
+    dict set pins $body [pin_rect $body metal1 [shift_box [ring_side $ring left] $dx $dy]]
 
     set order [lrepeat $dummies D]
     foreach group $sequence {
         lappend order [format %c [expr {65 + $group}]]
     }
     lappend order {*}[lrepeat $dummies D]
-    return [dict create cell $child instance $name bbox $placed pins $pins row [join $order ""] nets $nets]
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins row [join $order ""] nets $nets]
 }

@@ -1,8 +1,13 @@
-namespace eval primitives {}
+namespace eval primitives {
+    # n-well past an n+ ring, the tap enclosure
+    variable well_reach 0.31
+}
 
 # Draw a closed tap ring around bbox {llx lly urx ury} (um) in the current cell.
 # type p is a p+ substrate ring, type n an n+ ring in an n-well that also covers the inside.
 proc primitives::guard_ring {bbox args} {
+    variable well_reach
+    variable written_margins
     set caller guard_ring
     set o [options $caller {type p spacing 0.5 width 0.36 net VSS pin 1} $args]
     dict with o {}
@@ -22,11 +27,9 @@ proc primitives::guard_ring {bbox args} {
     }
     require_number $caller spacing $spacing 0.3
     require_number $caller width $width 0.36
-    foreach value [list {*}$bbox $spacing $width] {
-        if {![on_grid $value]} {
-            error "$caller: $value is off the 0.005 um grid"
-        }
-    }
+    require_grid $caller box $bbox
+    require_grid $caller spacing $spacing
+    require_grid $caller width $width
 
     lassign [grow $bbox $spacing] ix1 iy1 ix2 iy2
     lassign [grow [list $ix1 $iy1 $ix2 $iy2] $width] ox1 oy1 ox2 oy2
@@ -37,7 +40,7 @@ proc primitives::guard_ring {bbox args} {
         set tap nsd
         set contact nsc
         # the well reaches past the ring by the tap enclosure
-        paint_rect nwell {*}[grow [list $ox1 $oy1 $ox2 $oy2] 0.31]
+        paint_rect nwell {*}[grow [list $ox1 $oy1 $ox2 $oy2] $well_reach]
     }
 
     # tap diffusion, four sides
@@ -57,11 +60,27 @@ proc primitives::guard_ring {bbox args} {
     paint_rect metal1 $ox1 $oy1 $ix1 $oy2
     paint_rect metal1 $ix2 $oy1 $ox2 $oy2
 
+    set ring [dict create outer [list $ox1 $oy1 $ox2 $oy2] inner [list $ix1 $iy1 $ix2 $iy2]]
     set pins {}
     if {$pin} {
-        set x [snap [expr {($ox1 + $ox2) / 2.0}]]
-        set y [snap [expr {($oy1 + $iy1) / 2.0}]]
-        dict set pins $net [pin $net metal1 $x $y]
+        dict set pins $net [pin_rect $net metal1 [ring_side $ring left]]
     }
-    return [dict create bbox [list $ox1 $oy1 $ox2 $oy2] inner [list $ix1 $iy1 $ix2 $iy2] pins $pins]
+
+    # pSD reaches past a p+ tap in the GDS, and the well past an n+ one
+    set reach [expr {$type eq "p" ? [dict get $written_margins {psd psc}] : $well_reach}]
+    set bbox [lmap value [grow [list $ox1 $oy1 $ox2 $oy2] $reach] {snap $value}]
+    return [dict merge $ring [dict create bbox $bbox pins $pins]]
+}
+
+# one side of a ring drawn by guard_ring, as a rectangle
+proc primitives::ring_side {ring side} {
+    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    switch -- $side {
+        left {return [list $ox1 $oy1 $ix1 $oy2]}
+        right {return [list $ix2 $oy1 $ox2 $oy2]}
+        bottom {return [list $ox1 $oy1 $ox2 $iy1]}
+        top {return [list $ox1 $iy2 $ox2 $oy2]}
+    }
+    error "ring side must be left, right, bottom or top, got \"$side\""
 }

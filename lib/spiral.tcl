@@ -92,7 +92,9 @@ proc primitives::spiral_shapes {turns width spacing inner clearance} {
         $corner $keepout -$corner $keepout -$keepout $corner -$keepout -$corner]
 
     set pin_y [expr {-$keepout - round($spiral_reach / $grid) * 2 / 3}]
-    return [dict create polygons $polygons leads $leads underpass $underpass vias $vias keepout $octagon \
+    set ports [dict create LA [list [expr {$exit - $half}] $bottom [expr {$exit + $half}] -$keepout] \
+        LB [list [expr {$start - $half}] $bottom [expr {$start + $half}] -$keepout]]
+    return [dict create polygons $polygons leads $leads underpass $underpass vias $vias keepout $octagon ports $ports \
         pins [dict create LA [list $exit $pin_y metal7] LB [list $start $pin_y metal6]] apothems [list $apothem $outer $keepout]]
 }
 
@@ -171,16 +173,17 @@ proc primitives::spiral_octagon {name args} {
         paint_rect via6 {*}[lmap value $box {expr {$value * $grid}}]
     }
 
-    lassign $origin ox oy
-    set placed [close_child $parent $child $name spiral_octagon $origin]
+    set placed [place_child $parent $child $name spiral_octagon $origin]
+    lassign [dict get $placed offset] dx dy
 
-    # pins on the leads past the keep-out edge
+    # pins on the leads past the keep-out edge, where no turn runs over them
     set pins {}
     foreach port {LA LB} net $nets {
         lassign [dict get $shapes pins $port] x y layer
-        dict set pins $net [pin $net $layer [snap [expr {$x * $grid + $ox}]] [snap [expr {$y * $grid + $oy}]]]
+        set lead [lmap value [dict get $shapes ports $port] {expr {$value * $grid}}]
+        dict set pins $net [pin_rect $net $layer [shift_box $lead $dx $dy] [list [expr {$x * $grid + $dx}] [expr {$y * $grid + $dy}]]]
     }
     lassign [dict get $shapes apothems] - outer keepout
-    return [dict create cell $child instance $name bbox $placed pins $pins \
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins \
         outer [format %.3f [expr {2 * $outer * $grid}]] keepout [format %.3f [expr {2 * $keepout * $grid}]]]
 }

@@ -45,9 +45,7 @@ proc primitives::switched_options {caller arguments} {
     require_number $caller bias_l $bias_l [dict get $pmos lmin]
     require_number $caller ring_spacing $ring_spacing 0.3
     foreach name {switch_l bias_w bias_l ring_spacing} {
-        if {![on_grid [set $name]]} {
-            error "$caller: $name = [set $name] is off the 0.005 um grid"
-        }
+        require_grid $caller $name [set $name]
     }
     set finger [expr {double($switch_w) / $switch_fingers}]
     if {![on_grid $finger]} {
@@ -165,8 +163,7 @@ proc primitives::cap_column {units w l} {
     return [dict create plate $plate strip $strip]
 }
 
-# One bit of a binary switched-cap array. Unlike the centred primitives it is
-# placed by its lower left corner, so bits of any size line up in a row.
+# One bit of a binary switched-cap array.
 proc primitives::switched_cap {name args} {
     variable spine_width
     variable row_gap
@@ -194,11 +191,11 @@ proc primitives::switched_cap {name args} {
     set nring [guard_ring $pull -type n -spacing $ring_spacing -net $bias_net -pin 0]
     lassign [dict get $nring inner] - - - inner_top
     paint_rect metal1 [expr {$bias_x - 0.13}] 0 [expr {$bias_x + 0.13}] [expr {$inner_top + 0.01}]
-    set pull_box [grow [dict get $nring bbox] 0.31]
+    set pull_box [dict get $nring bbox]
     set park [snap [expr {-[lindex $pull_box 3] - 200.0}]]
     shift_drawn $pull_box 0 $park
     set pull_box [shift_box $pull_box 0 $park]
-    set nring_box [shift_box [dict get $nring bbox] 0 $park]
+    set nring_box [shift_box [dict get $nring outer] 0 $park]
     set pad [list $drain_x [expr {$pad_y + $park}]]
     set pull_bar [list $bar_x1 [expr {$bar_y1 + $park}] [expr {$bar_y2 + $park}]]
 
@@ -225,7 +222,7 @@ proc primitives::switched_cap {name args} {
     # p+ ring around the rows
     set box [lmap value $drawn {snap $value}]
     set pring [guard_ring $box -type p -spacing $ring_spacing -net $body_net -pin 0]
-    set rows_box [dict get $pring bbox]
+    set rows_box [dict get $pring outer]
 
     # cap column, drawn at the origin with the rows parked on the left
     set away [snap [expr {-[lindex $rows_box 2] - $units * ($l + 2.0) - $w - 20.0}]]
@@ -288,40 +285,33 @@ proc primitives::switched_cap {name args} {
     paint_rect metal2 $control_x1 $bar_y1 $control_x2 $control_top
     paint_rect metal2 $control_x1 $bar_y1 $bar_x1 $bar_y2
 
-    # pins and wiring boxes, with the lower left corner moved to the origin
-    select top cell
-    set whole [select bbox]
-    select clear
-    lassign $whole llx lly
-    shift_drawn $whole [snap [expr {-$llx}]] [snap [expr {-$lly}]]
-    lassign $origin ox oy
-    set dx [expr {$ox - $llx}]
-    set dy [expr {$oy - $lly}]
+    set placed [place_child $parent $child $name switched_cap $origin]
+    lassign [dict get $placed offset] dx dy
+
+    # pins and wiring boxes in the parent, the rings pinned on their lower sides
     lassign [dict get $column strip] gx1 - gx2 gy2
     set boxes {}
     foreach {key box} [list gate [dict get $column strip] source [list $source_x1 $bottom $source_x2 $source_top] \
                            body $rows_box bias $nring_box] {
         dict set boxes $key [lmap value [shift_box $box $dx $dy] {snap $value}]
     }
+    lassign $rows_box rx1 ry1 rx2 -
+    lassign $nring_box nx1 ny1 nx2 -
+    set width [expr {[lindex $pring_inner 1] - $ry1}]
     set places [list \
-        $gate_net metal6 [expr {($gx1 + $gx2) / 2.0}] [expr {$gy2 - 0.2}] \
-        $source_net metal3 [expr {($source_x1 + $source_x2) / 2.0}] [expr {$bottom + 0.2}] \
-        $control_net metal2 [expr {($control_x1 + $control_x2) / 2.0}] [expr {($bar_y1 + $bar_y2) / 2.0}] \
-        $body_net metal1 [expr {([lindex $rows_box 0] + [lindex $rows_box 2]) / 2.0}] [expr {[lindex $rows_box 1] + 0.18}] \
-        $bias_net metal1 [expr {([lindex $nring_box 0] + [lindex $nring_box 2]) / 2.0}] [expr {[lindex $nring_box 1] + 0.18}]]
-    set placed [close_child $parent $child $name switched_cap $origin]
-
-    # pins in the parent
+        $gate_net metal6 [dict get $column strip] [list [expr {($gx1 + $gx2) / 2.0}] [expr {$gy2 - 0.2}]] \
+        $source_net metal3 [list $source_x1 $bottom $source_x2 $source_top] \
+            [list [expr {($source_x1 + $source_x2) / 2.0}] [expr {$bottom + 0.2}]] \
+        $control_net metal2 [list $control_x1 $bar_y1 $control_x2 $control_top] \
+            [list [expr {($control_x1 + $control_x2) / 2.0}] [expr {($bar_y1 + $bar_y2) / 2.0}]] \
+        $body_net metal1 [list $rx1 $ry1 $rx2 [expr {$ry1 + $width}]] [list [expr {($rx1 + $rx2) / 2.0}] [expr {$ry1 + 0.18}]] \
+        $bias_net metal1 [list $nx1 $ny1 $nx2 [expr {$ny1 + $width}]] [list [expr {($nx1 + $nx2) / 2.0}] [expr {$ny1 + 0.18}]]]
     set pins {}
-    foreach {net layer x y} $places {
-        dict set pins $net [pin $net $layer [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]]]
+    foreach {net layer rect point} $places {
+        lassign $point x y
+        dict set pins $net [pin_rect $net $layer [shift_box $rect $dx $dy] [list [expr {$x + $dx}] [expr {$y + $dy}]]]
     }
-    return [dict create cell $child instance $name bbox $placed pins $pins boxes $boxes]
-}
-
-proc primitives::shift_box {box dx dy} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins boxes $boxes]
 }
 
 proc primitives::shift_row {entry dx dy} {
@@ -333,7 +323,7 @@ proc primitives::shift_row {entry dx dy} {
     return $entry
 }
 
-# A fixed cap_cmim group, placed like switched_cap by its lower left corner.
+# A fixed cap_cmim group, drawn like the capacitors of switched_cap.
 proc primitives::cap_group {name args} {
     set caller cap_group
     set o [options $caller {units 1 w 6 l 6 nets {T B} origin {0 0}} $args]
@@ -351,19 +341,14 @@ proc primitives::cap_group {name args} {
     set tab_y [expr {$y1 - 2.0}]
     paint_rect metal5 $x1 $tab_y $x2 $y1
 
-    # lower left corner to the origin
-    shift_drawn [list $x1 $tab_y $x2 $y2] [snap [expr {-$x1}]] [snap [expr {-$tab_y}]]
-    lassign $origin ox oy
-    set dx [expr {$ox - $x1}]
-    set dy [expr {$oy - $tab_y}]
-    set placed [close_child $parent $child $name cap_group $origin]
+    set placed [place_child $parent $child $name cap_group $origin]
+    lassign [dict get $placed offset] dx dy
 
     set strip [lmap value [shift_box [dict get $column strip] $dx $dy] {snap $value}]
     set tab [lmap value [shift_box [list $x1 $tab_y $x2 $y1] $dx $dy] {snap $value}]
     set pins {}
     lassign $strip sx1 - sx2 sy2
-    dict set pins $top_net [pin $top_net metal6 [snap [expr {($sx1 + $sx2) / 2.0}]] [snap [expr {$sy2 - 0.2}]]]
-    lassign $tab tx1 ty1 tx2 ty2
-    dict set pins $bottom_net [pin $bottom_net metal5 [snap [expr {($tx1 + $tx2) / 2.0}]] [snap [expr {($ty1 + $ty2) / 2.0}]]]
-    return [dict create cell $child instance $name bbox $placed pins $pins strip $strip tab $tab]
+    dict set pins $top_net [pin_rect $top_net metal6 $strip [list [expr {($sx1 + $sx2) / 2.0}] [expr {$sy2 - 0.2}]]]
+    dict set pins $bottom_net [pin_rect $bottom_net metal5 $tab]
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins strip $strip tab $tab]
 }

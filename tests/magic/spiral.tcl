@@ -43,19 +43,23 @@ foreach {name options pins outer} $drawn {
         puts "case $name: fail: $result"
         continue
     }
-    select top cell
-    drc check
-    drc catchup
-
     # The kit's KLayout deck leaves the inductor keep-out out of the recommended
-    # wide-line space (TM2.bR), which Magic's deck applies there too.
+    # wide-line space (TM2.bR), which Magic's deck applies there too. The parent
+    # points at errors in the child without their rule, so the child is judged
+    # on its own.
     set errors 0
-    foreach {why boxes} [drc listall why] {
-        if {![string match *TM2.bR* $why]} {
-            incr errors [llength $boxes]
+    foreach cell [list [dict get $result cell] $name] {
+        load $cell -silent
+        select top cell
+        drc check
+        drc catchup
+        foreach {why boxes} [drc listall why] {
+            if {![string match *TM2.bR* $why] && ![string match "See error definition in the subcell*" $why]} {
+                incr errors [llength $boxes]
+            }
         }
+        select clear
     }
-    select clear
     gds write $name.gds
     if {![string is integer -strict $errors] || $errors != 0} {
         puts "case $name: fail: $errors drc errors"

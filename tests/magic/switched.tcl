@@ -106,7 +106,7 @@ if {[catch {
     set found [tally [devices drawn_group]]
     if {![string is integer -strict $errors] || $errors != 0} {
         puts "case drawn_group: fail: $errors drc errors"
-    } elseif {$corners ne {{0.0 0.0} 0.0} && $corners ne {{0 0} 0}} {
+    } elseif {[lsearch -not -exact [lmap value [join $corners] {expr {$value == 0}}] 1] >= 0} {
         puts "case drawn_group: fail: corners $corners"
     } elseif {[lsearch -exact $found {cap_cmim G S}] < 0 || [dict get $found {cap_cmim G S}] != 2} {
         puts "case drawn_group: fail: devices $found"

@@ -1,22 +1,22 @@
 magic
 tech ihp-sg13g2
-timestamp 1798008449
+timestamp 1798019175
 << checkpaint >>
-rect -2237 -1590 2164 1590
+rect -1000 -1000 3401 2180
 << metal3 >>
-rect 1139 80 1159 100
-rect 1079 20 1099 40
+rect 2316 455 2336 475
+rect 2376 455 2396 475
 << metal6 >>
-rect -1184 -440 -1164 -420
+rect 53 150 73 170
 << metal7 >>
-rect -10 305 10 325
+rect 1227 895 1247 915
 use cap_unringed  xcap
-timestamp 1798008449
-transform 1 0 0 0 1 0
+timestamp 1798019175
+transform 1 0 1237 0 1 590
 box -1237 -530 1164 530
 << labels >>
-rlabel metal7 -10 305 10 325 0 T
-rlabel metal3 1079 20 1099 40 0 B0
-rlabel metal3 1139 80 1159 100 0 B1
-rlabel metal6 -1184 -440 -1164 -420 0 VSS
+rlabel metal7 1227 895 1247 915 0 T
+rlabel metal3 2316 455 2336 475 0 B0
+rlabel metal3 2376 455 2396 475 0 B1
+rlabel metal6 53 150 73 170 0 VSS
 << end >>

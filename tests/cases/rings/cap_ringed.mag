@@ -1,22 +1,21 @@
 magic
 tech ihp-sg13g2
-timestamp 1798008449
+timestamp 1798019175
 << checkpaint >>
-rect -2074 1105 2024 1590
-rect -2074 652 2164 1105
-rect -2237 -985 2164 652
-rect -2237 -1045 2104 -985
-rect -2237 -1512 2024 -1045
+rect -2074 1045 2024 1590
+rect -2074 652 2164 1045
+rect -2237 -1175 2164 652
+rect -2237 -1512 2024 -1175
 rect -2074 -1590 2024 -1512
 << metal3 >>
-rect 1074 -20 1104 45
-rect 1134 40 1164 105
+rect 1134 40 1164 45
 rect 1134 20 1139 40
 rect 1159 20 1164 40
-rect 1134 15 1164 20
+rect 1074 -20 1104 -15
 rect 1074 -40 1079 -20
 rect 1099 -40 1104 -20
-rect 1074 -45 1104 -40
+rect 1074 -175 1104 -40
+rect 1134 -175 1164 20
 << via3 >>
 rect 1139 20 1159 40
 rect 1079 -40 1099 -20

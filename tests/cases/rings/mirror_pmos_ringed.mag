@@ -1,23 +1,24 @@
 magic
 tech ihp-sg13g2
-timestamp 1798008449
+magscale 1 2
+timestamp 1798019175
 << checkpaint >>
-rect -1574 -1261 1954 1579
+rect -3148 -2522 3970 3158
 << metal1 >>
-rect -10 -222 10 -202
+rect -20 -475 20 -435
 << metal3 >>
-rect 809 334 829 354
-rect 869 245 889 265
-rect 929 194 949 214
-rect 629 83 649 103
+rect 1680 668 1720 708
+rect 1800 490 1840 530
+rect 1920 388 1960 428
+rect 1320 166 1360 206
 use mirror_pmos_ringed_xmirror  xmirror
-timestamp 1798008449
+timestamp 1798019175
 transform 1 0 0 0 1 0
-box -574 -261 954 579
+box -1148 -522 1970 1158
 << labels >>
-rlabel metal3 629 83 649 103 0 S
-rlabel metal3 809 334 829 354 0 REF
-rlabel metal3 869 245 889 265 0 OUT
-rlabel metal3 929 194 949 214 0 VC
-rlabel metal1 -10 -222 10 -202 0 VDD
+rlabel metal3 1320 166 1360 206 0 S
+rlabel metal3 1680 668 1720 708 0 REF
+rlabel metal3 1800 490 1840 530 0 OUT
+rlabel metal3 1920 388 1960 428 0 VC
+rlabel metal1 -20 -475 20 -435 0 VDD
 << end >>

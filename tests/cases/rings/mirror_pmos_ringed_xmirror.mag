@@ -1,14 +1,14 @@
 magic
 tech ihp-sg13g2
-timestamp 1798008449
+timestamp 1798019175
 << checkpaint >>
 rect -1574 1411 1574 1579
-rect -1574 1359 1714 1411
-rect -1574 1270 1834 1359
-rect -1574 1219 1894 1270
-rect -1574 1144 1954 1219
-rect -3541 -841 1954 1144
-rect -3541 -1144 1834 -841
+rect -1574 1359 1745 1411
+rect -1574 1270 1865 1359
+rect -1574 1219 1925 1270
+rect -1574 1144 1985 1219
+rect -3541 -841 1985 1144
+rect -3541 -1144 1865 -841
 rect -1574 -1261 1574 -1144
 << nwell >>
 rect -574 -261 574 579
@@ -510,118 +510,118 @@ rect 34 -139 54 -130
 rect 122 -139 142 -130
 rect 210 -139 230 -130
 << metal2 >>
-rect -101 406 714 411
+rect -101 406 745 411
 rect -101 386 -98 406
 rect -78 386 78 406
-rect 98 386 689 406
-rect 709 386 714 406
-rect -101 381 714 386
-rect -101 354 834 359
+rect 98 386 720 406
+rect 740 386 745 406
+rect -101 381 745 386
+rect -101 354 865 359
 rect -101 334 -10 354
-rect 10 334 809 354
-rect 829 334 834 354
-rect -101 329 834 334
-rect -455 302 774 307
+rect 10 334 840 354
+rect 860 334 865 354
+rect -101 329 865 334
+rect -455 302 805 307
 rect -455 282 -452 302
 rect -432 282 -364 302
 rect -344 282 -188 302
 rect -168 282 168 302
 rect 188 282 344 302
 rect 364 282 432 302
-rect 452 282 749 302
-rect 769 282 774 302
-rect -455 277 774 282
-rect -455 250 894 255
+rect 452 282 780 302
+rect 800 282 805 302
+rect -455 277 805 282
+rect -455 250 925 255
 rect -455 230 -276 250
 rect -256 230 256 250
-rect 276 230 869 250
-rect 889 230 894 250
-rect -455 225 894 230
-rect -333 199 954 204
+rect 276 230 900 250
+rect 920 230 925 250
+rect -455 225 925 230
+rect -333 199 985 204
 rect -333 179 -320 199
 rect -300 179 -232 199
 rect -212 179 -54 199
 rect -34 179 34 199
 rect 54 179 212 199
 rect 232 179 300 199
-rect 320 179 929 199
-rect 949 179 954 199
-rect -333 174 954 179
-rect -365 88 654 93
+rect 320 179 960 199
+rect 980 179 985 199
+rect -333 174 985 179
+rect -365 88 685 93
 rect -365 68 -362 88
 rect -342 68 -274 88
 rect -254 68 -98 88
 rect -78 68 78 88
 rect 98 68 254 88
 rect 274 68 342 88
-rect 362 68 629 88
-rect 649 68 654 88
-rect -365 63 654 68
-rect -365 36 714 41
+rect 362 68 660 88
+rect 680 68 685 88
+rect -365 63 685 68
+rect -365 36 745 41
 rect -365 16 -10 36
-rect 10 16 689 36
-rect 709 16 714 36
-rect -365 11 714 16
-rect -365 -16 774 -11
+rect 10 16 720 36
+rect 740 16 745 36
+rect -365 11 745 16
+rect -365 -16 805 -11
 rect -365 -36 -186 -16
 rect -166 -36 166 -16
-rect 186 -36 749 -16
-rect 769 -36 774 -16
-rect -365 -41 774 -36
-rect -243 -119 834 -114
+rect 186 -36 780 -16
+rect 800 -36 805 -16
+rect -365 -41 805 -36
+rect -243 -119 865 -114
 rect -243 -139 -230 -119
 rect -210 -139 -142 -119
 rect -122 -139 -54 -119
 rect -34 -139 34 -119
 rect 54 -139 122 -119
 rect 142 -139 210 -119
-rect 230 -139 809 -119
-rect 829 -139 834 -119
-rect -243 -144 834 -139
+rect 230 -139 840 -119
+rect 860 -139 865 -119
+rect -243 -144 865 -139
 << via2 >>
-rect 689 386 709 406
-rect 809 334 829 354
-rect 749 282 769 302
-rect 869 230 889 250
-rect 929 179 949 199
-rect 629 68 649 88
-rect 689 16 709 36
-rect 749 -36 769 -16
-rect 809 -139 829 -119
+rect 720 386 740 406
+rect 840 334 860 354
+rect 780 282 800 302
+rect 900 230 920 250
+rect 960 179 980 199
+rect 660 68 680 88
+rect 720 16 740 36
+rect 780 -36 800 -16
+rect 840 -139 860 -119
 << metal3 >>
-rect 684 406 714 411
-rect 684 386 689 406
-rect 709 386 714 406
-rect 624 88 654 108
-rect 624 68 629 88
-rect 649 68 654 88
-rect 624 48 654 68
-rect 684 36 714 386
-rect 804 354 834 359
-rect 804 334 809 354
-rect 829 334 834 354
-rect 684 16 689 36
-rect 709 16 714 36
-rect 684 11 714 16
-rect 744 302 774 307
-rect 744 282 749 302
-rect 769 282 774 302
-rect 744 -16 774 282
-rect 744 -36 749 -16
-rect 769 -36 774 -16
-rect 744 -41 774 -36
-rect 804 -119 834 334
-rect 864 250 894 270
-rect 864 230 869 250
-rect 889 230 894 250
-rect 864 210 894 230
-rect 924 199 954 219
-rect 924 179 929 199
-rect 949 179 954 199
-rect 924 159 954 179
-rect 804 -139 809 -119
-rect 829 -139 834 -119
-rect 804 -144 834 -139
+rect 715 406 745 411
+rect 715 386 720 406
+rect 740 386 745 406
+rect 655 88 685 108
+rect 655 68 660 88
+rect 680 68 685 88
+rect 655 48 685 68
+rect 715 36 745 386
+rect 835 354 865 359
+rect 835 334 840 354
+rect 860 334 865 354
+rect 715 16 720 36
+rect 740 16 745 36
+rect 715 11 745 16
+rect 775 302 805 307
+rect 775 282 780 302
+rect 800 282 805 302
+rect 775 -16 805 282
+rect 775 -36 780 -16
+rect 800 -36 805 -16
+rect 775 -41 805 -36
+rect 835 -119 865 334
+rect 895 250 925 270
+rect 895 230 900 250
+rect 920 230 925 250
+rect 895 210 925 230
+rect 955 199 985 219
+rect 955 179 960 199
+rect 980 179 985 199
+rect 955 159 985 179
+rect 835 -139 840 -119
+rect 860 -139 865 -119
+rect 835 -144 865 -139
 << properties >>
 string primitive mirror_cascode
 << end >>

@@ -1,10 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1798008449
+timestamp 1798019175
 << checkpaint >>
-rect -1543 1144 1863 1548
-rect -3510 -1144 1863 1144
-rect -1543 -1230 1863 -1144
+rect -1543 1144 1866 1548
+rect -3510 -1144 1866 1144
+rect -1543 -1230 1866 -1144
 << nmos >>
 rect -423 218 -373 418
 rect -335 218 -285 418
@@ -485,117 +485,117 @@ rect 34 -139 54 -130
 rect 122 -139 142 -130
 rect 210 -139 230 -130
 << metal2 >>
-rect -101 406 683 411
+rect -101 406 686 411
 rect -101 386 -98 406
 rect -78 386 78 406
-rect 98 386 658 406
-rect 678 386 683 406
-rect -101 381 683 386
-rect -101 354 803 359
+rect 98 386 661 406
+rect 681 386 686 406
+rect -101 381 686 386
+rect -101 354 806 359
 rect -101 334 -10 354
-rect 10 334 778 354
-rect 798 334 803 354
-rect -101 329 803 334
-rect -455 302 743 307
+rect 10 334 781 354
+rect 801 334 806 354
+rect -101 329 806 334
+rect -455 302 746 307
 rect -455 282 -452 302
 rect -432 282 -364 302
 rect -344 282 -188 302
 rect -168 282 168 302
 rect 188 282 344 302
 rect 364 282 432 302
-rect 452 282 718 302
-rect 738 282 743 302
-rect -455 277 743 282
-rect -455 250 863 255
+rect 452 282 721 302
+rect 741 282 746 302
+rect -455 277 746 282
+rect -455 250 866 255
 rect -455 230 -276 250
 rect -256 230 256 250
-rect 276 230 838 250
-rect 858 230 863 250
-rect -455 225 863 230
-rect -333 199 803 204
+rect 276 230 841 250
+rect 861 230 866 250
+rect -455 225 866 230
+rect -333 199 806 204
 rect -333 179 -320 199
 rect -300 179 -232 199
 rect -212 179 -54 199
 rect -34 179 34 199
 rect 54 179 212 199
 rect 232 179 300 199
-rect 320 179 778 199
-rect 798 179 803 199
-rect -333 174 803 179
-rect -365 88 623 93
+rect 320 179 781 199
+rect 801 179 806 199
+rect -333 174 806 179
+rect -365 88 626 93
 rect -365 68 -362 88
 rect -342 68 -274 88
 rect -254 68 -98 88
 rect -78 68 78 88
 rect 98 68 254 88
 rect 274 68 342 88
-rect 362 68 598 88
-rect 618 68 623 88
-rect -365 63 623 68
-rect -365 36 683 41
+rect 362 68 601 88
+rect 621 68 626 88
+rect -365 63 626 68
+rect -365 36 686 41
 rect -365 16 -10 36
-rect 10 16 658 36
-rect 678 16 683 36
-rect -365 11 683 16
-rect -365 -16 743 -11
+rect 10 16 661 36
+rect 681 16 686 36
+rect -365 11 686 16
+rect -365 -16 746 -11
 rect -365 -36 -186 -16
 rect -166 -36 166 -16
-rect 186 -36 718 -16
-rect 738 -36 743 -16
-rect -365 -41 743 -36
-rect -243 -119 683 -114
+rect 186 -36 721 -16
+rect 741 -36 746 -16
+rect -365 -41 746 -36
+rect -243 -119 686 -114
 rect -243 -139 -230 -119
 rect -210 -139 -142 -119
 rect -122 -139 -54 -119
 rect -34 -139 34 -119
 rect 54 -139 122 -119
 rect 142 -139 210 -119
-rect 230 -139 658 -119
-rect 678 -139 683 -119
-rect -243 -144 683 -139
+rect 230 -139 661 -119
+rect 681 -139 686 -119
+rect -243 -144 686 -139
 << via2 >>
-rect 658 386 678 406
-rect 778 334 798 354
-rect 718 282 738 302
-rect 838 230 858 250
-rect 778 179 798 199
-rect 598 68 618 88
-rect 658 16 678 36
-rect 718 -36 738 -16
-rect 658 -139 678 -119
+rect 661 386 681 406
+rect 781 334 801 354
+rect 721 282 741 302
+rect 841 230 861 250
+rect 781 179 801 199
+rect 601 68 621 88
+rect 661 16 681 36
+rect 721 -36 741 -16
+rect 661 -139 681 -119
 << metal3 >>
-rect 653 406 683 411
-rect 653 386 658 406
-rect 678 386 683 406
-rect 593 88 623 108
-rect 593 68 598 88
-rect 618 68 623 88
-rect 593 48 623 68
-rect 653 36 683 386
-rect 773 354 803 359
-rect 773 334 778 354
-rect 798 334 803 354
-rect 653 16 658 36
-rect 678 16 683 36
-rect 653 -119 683 16
-rect 713 302 743 307
-rect 713 282 718 302
-rect 738 282 743 302
-rect 713 -16 743 282
-rect 773 199 803 334
-rect 833 250 863 270
-rect 833 230 838 250
-rect 858 230 863 250
-rect 833 210 863 230
-rect 773 179 778 199
-rect 798 179 803 199
-rect 773 174 803 179
-rect 713 -36 718 -16
-rect 738 -36 743 -16
-rect 713 -41 743 -36
-rect 653 -139 658 -119
-rect 678 -139 683 -119
-rect 653 -144 683 -139
+rect 656 406 686 411
+rect 656 386 661 406
+rect 681 386 686 406
+rect 596 88 626 108
+rect 596 68 601 88
+rect 621 68 626 88
+rect 596 48 626 68
+rect 656 36 686 386
+rect 776 354 806 359
+rect 776 334 781 354
+rect 801 334 806 354
+rect 656 16 661 36
+rect 681 16 686 36
+rect 656 -119 686 16
+rect 716 302 746 307
+rect 716 282 721 302
+rect 741 282 746 302
+rect 716 -16 746 282
+rect 776 199 806 334
+rect 836 250 866 270
+rect 836 230 841 250
+rect 861 230 866 250
+rect 836 210 866 230
+rect 776 179 781 199
+rect 801 179 806 199
+rect 776 174 806 179
+rect 716 -36 721 -16
+rect 741 -36 746 -16
+rect 716 -41 746 -36
+rect 656 -139 661 -119
+rect 681 -139 686 -119
+rect 656 -144 686 -139
 << properties >>
 string primitive mirror_cascode
 << end >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1798008449
+timestamp 1798019175
 << checkpaint >>
 rect -1050 -1000 1250 1200
 << nmos >>
