@@ -16,6 +16,30 @@ metal2, join each net on a vertical metal3 trunk to the right of the guard ring,
 A bad parameter stops the proc with an error that names the parameter, before anything is drawn. The cases are
 in ``tests/magic/parameters.tcl``.
 
+Placement and return value
+--------------------------
+
+Every proc that draws a child cell takes ``-origin {x y}`` in um (default {0 0}) and places the child so that the
+lower left corner of its box lies on that point. The proc returns a dict with ``cell``, ``instance``, ``bbox`` and
+``pins``, in um in the parent. The box ``{llx lly urx ury}`` covers every layer as it is written to GDS. This
+includes the pSD that the kit's GDS output adds 0.03 um around a p+ tap, 0.18 um around p+ diffusion and 0.3 um
+around a PMOS gate, and the SalBlock it adds 0.2 um around an rppd body, so structures placed edge to edge by their
+boxes keep their implants apart. ``guard_ring`` and ``via`` draw flat in the cell being edited, around the box or on
+the point they are given, and return their box in the same way.
+
+Each pin is returned as net to ``{x1 y1 x2 y2 layer}``, a rectangle of the pin's metal (a trunk, a ring side, a
+plate strip or a lead) with the label inside it. Nothing of another net runs over it on the next metal up, so a via
+to that metal may land anywhere on it. The pins of each proc are listed in its section.
+
+Every length and position must lie on the 0.005 um grid. An off-grid value stops the proc with an error that names
+the parameter, the value and the grid (``pair_centroid: origin = {0.001 0} is off the 0.005 um grid``).
+``tests/geometry.test`` checks each of these rules for every proc: it compares every returned box with the GDS
+extent of every test cell, places each proc at an origin and reads its box back, and lands a via at the four
+corners of every pin of ``pair_centroid_test``, ``res_array_test`` and ``cap_array_test`` before LVS.
+
+``mirror_cascode`` does not follow these rules yet. Its ``-origin`` places the centre of its device rows, its box
+leaves out the pSD past a p+ ring, and each pin is a point ``{x y layer}`` on its trunk or ring.
+
 Differential pairs
 ------------------
 
@@ -57,10 +81,21 @@ an NMOS pair gets a p+ ring.
        that the source may be the body.
    * - ``-origin``
      - {0 0}
-     - position of the child cell in the parent, um
+     - lower left corner of the box in the parent, um
 
-The proc returns a dict with ``cell``, ``instance``, ``bbox`` (um, in the parent) and ``pins`` (net to ``{x y layer}``).
-Drains, gates and source are pinned on metal3 at their trunks and the body on metal1 at the ring's lower side.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - drains, gates, source
+     - metal3
+     - the net's trunk, 0.3 um wide, right of the ring at 0.6 um pitch
+   * - body
+     - metal1
+     - the ring's left side, 0.36 um wide. A body on the source has no pin of its own.
 
 Source on the body
 ~~~~~~~~~~~~~~~~~~
@@ -118,8 +153,9 @@ edited. Type p is p+ substrate tap, type n is n+ tap in an n-well that also cove
      - 1
      - 1 to label the pin on metal1 at the ring's lower side, 0 to leave it unlabelled
 
-Every coordinate must lie on the 0.005 um grid. The proc returns ``bbox`` (outer edge), ``inner`` (inner edge) and
-``pins``.
+Every coordinate must lie on the 0.005 um grid. The proc returns ``bbox`` (the box over every layer: the tap's outer
+edge grown by 0.03 um of pSD for type p, by the 0.31 um of n-well for type n), ``outer`` and ``inner`` (the tap's
+outer and inner edges) and ``pins``, where the ring's left side is pinned on metal1.
 
 Cascode mirror
 --------------
@@ -176,8 +212,9 @@ gates to a pin that an external bias feeds (wide-swing form).
      - {0 0}
      - position of the child cell in the parent, um
 
-The return value is the same dict as for the pairs. REF, the outputs, the cascode gate and the source are pinned on
-metal3, the body on metal1 at the ring.
+The return value is the dict of the pairs in its old form (see Placement and return value). REF, the outputs, the
+cascode gate and the source are pinned on metal3 at a point of their trunks, the body on metal1 at a point of the
+ring's lower side.
 
 Resistor array
 --------------
@@ -221,9 +258,24 @@ joined, so ``-nets {{T M} {M B}}`` is a divider tapped at M.
      - gap in um between the row and the ring, at least 0.7
    * - ``-origin``
      - {0 0}
-     - position of the child cell in the parent, um
+     - lower left corner of the box in the parent, um
 
-Group ends are pinned on metal3 and the body on the ring's metal1. Magic writes rppd without the EXTBlock layer
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - group ends
+     - metal3
+     - the net's track, 0.3 um wide, above or below the ring, up to the ring's right edge. Past that edge the
+       metal4 risers of other nets cross the track.
+   * - body
+     - metal1
+     - the ring's left side, 0.36 um wide
+
+ Magic writes rppd without the EXTBlock layer
 (111/0), so ``make layout`` runs ``cells/extblock.py`` on every GDS. It covers each rppd body (PolyRes, pSD and
 SalBlock, without nSD) and its heads with EXTBlock by 0.18 um and fills gaps under 0.31 um, as the kit's rules
 require. Magic also needs the layer to read an rppd back from GDS, so LVS depends on this step.
@@ -264,7 +316,25 @@ tie of its own; the cell above must provide one.
      - gap between units in um, at least the strap strip plus the Metal5 space
    * - ``-origin``
      - {0 0}
-     - position of the child cell in the parent, um
+     - lower left corner of the box in the parent, um
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - top plate
+     - metal7
+     - the TopMetal2 strip across the top of the active units, 2 um high
+   * - bottom plates
+     - metal3
+     - the lower end of the group's trunk right of the ring, 0.3 x 1 um, below every metal4 track. Higher up, the
+       tracks of later groups cross the trunks of earlier ones.
+   * - dummy net
+     - metal6
+     - the TopMetal1 tie left of the lower left dummy
 
 Switched capacitor
 ------------------
@@ -275,8 +345,9 @@ source-side node S, its gate on the control pin. The switch is N rows of the uni
 on-state RC. When the bit is off, a weak PMOS pull-up (0.3/6 um by default, gate on the control pin) holds the middle
 node at the bias net, which also reverse-biases the switch drain. A resistor was not used there, because a 50 to 100
 kohm rppd lost 7 to 15 uS per bit and added 13 to 25 fF of poly capacitance to substrate. The switch sits in a p+
-ring and the pull-up in its n-well ring. The bit is placed by its lower left corner. ``cap_group NAME -units N -w -l
--nets {T B} -origin`` draws a fixed column of units in the same way, without a switch.
+ring and the pull-up in its n-well ring. ``cap_group NAME -units N -w -l -nets {T B} -origin`` draws a fixed column
+of units in the same way, without a switch. Its top plate is pinned on the column's metal6 strip and its bottom
+plate on the metal5 tab below the column, and it also returns these as ``strip`` and ``tab``.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +376,30 @@ ring and the pull-up in its n-well ring. The bit is placed by its lower left cor
      - gate side, source side, control, body of the switch, bias of the pull-up
    * - ``-origin``
      - {0 0}
-     - lower left corner in the parent, um
+     - lower left corner of the box in the parent, um
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - gate side
+     - metal6
+     - the TopMetal1 strip of the cap column, 3 um wide
+   * - source side
+     - metal3
+     - the source trunk left of the switch ring, 2 um wide for each unit, with metal4 over it on the same net
+   * - control
+     - metal2
+     - the control trunk left of the source trunk, 1 um wide
+   * - body, bias
+     - metal1
+     - the lower side of the switch's p+ ring and of the pull-up's n+ ring
+
+The dict also holds ``boxes``: ``gate`` and ``source`` as above, ``body`` and ``bias`` the outer edges of the two
+rings.
 
 Spiral
 ------
@@ -344,7 +438,10 @@ of other metal. The diameter is the inner diameter across the flats, the kit's d
      - outer and inner end
    * - ``-origin``
      - {0 0}
-     - position of the child cell in the parent, um
+     - lower left corner of the box in the parent, um
+
+LA is pinned on its TopMetal2 lead and LB on its TopMetal1 underpass, each from the lead's end to the keep-out edge,
+where no turn runs over it.
 
 Spiral model
 ~~~~~~~~~~~~
