@@ -20,7 +20,7 @@ if {![catch {exec -ignorestderr sh -c "cd '$folder' && magic -dnull -noconsole -
     foreach line [split $output \n] {
         if {[regexp {^case (\S+): (ok|fail)(.*)$} $line -> name verdict rest]} {
             dict set results $name "$verdict$rest"
-        } elseif {[string match "cell *" $line] || [string match "landing *" $line] || [string match "alone *" $line]} {
+        } elseif {[regexp {^(cell|landing|alone) } $line] && [string is list $line]} {
             lassign $line kind cell value extra
             switch $kind {
                 cell {dict set cells $cell $value}
@@ -188,6 +188,9 @@ foreach {cell least} {pair_centroid_test 24 res_array_test 16 cap_array_test 12}
             return "no vias landed"
         }
         lassign [dict get $landings $cell] count skipped
+        if {![string is integer -strict $count]} {
+            return "$count: $skipped"
+        }
         list [expr {$count >= $least}] [regexp -line "^\\s*pass $cell\\M" $lvs_log]
     } -result {1 1}
 }

@@ -1,7 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root lib]
 package require primitives
-source [file join $root tests magic cases.tcl]
 
 # Record what each proc returns to the cell script, and not the calls that
 # the procs make of each other.
@@ -39,7 +38,7 @@ proc land_vias {cell calls} {
     foreach call $calls {
         dict for {net rect} [lindex $call 3] {
             if {[llength $rect] != 5} {
-                puts "landing $cell: fail: pin $net is [list $rect], not a rectangle"
+                puts [list landing $cell fail "pin $net is [list $rect], not a rectangle"]
                 return
             }
             lassign $rect x1 y1 x2 y2 layer
@@ -141,19 +140,27 @@ set grid {
     guard_ring          box    {primitives::guard_ring {0.001 0 4 4}}
     via                 x      {primitives::via metal1 metal2 0.001 0}
 }
-load parameters -silent
 foreach {name parameter command} $grid {
     set value [lindex $command end-[expr {$name eq "via" ? 1 : 0}]]
     if {$name eq "guard_ring"} {
         set value [lindex $command 1]
     }
     set expected "$parameter = [list $value] is off the 0.005 um grid"
+    load grid_$name -silent
+    set before [cellname list allcells]
     if {![catch $command message]} {
         puts "case grid_$name: fail: no error"
-    } elseif {[string first $expected $message] < 0} {
+        continue
+    }
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    if {[string first $expected $message] < 0} {
         puts "case grid_$name: fail: $message"
+    } elseif {[cellname list allcells] ne $before || $x2 - $x1 > 0.005 || $y2 - $y1 > 0.005} {
+        puts "case grid_$name: fail: something was drawn"
     } else {
-        run_bad_cases [list grid_$name $parameter $command]
+        puts "case grid_$name: ok: $message"
     }
 }
 puts "cases done"
