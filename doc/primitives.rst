@@ -35,7 +35,9 @@ Every length and position must lie on the 0.005 um grid. An off-grid value stops
 the parameter, the value and the grid (``pair_centroid: origin = {0.001 0} is off the 0.005 um grid``).
 ``tests/geometry.test`` checks each of these rules for every proc: it compares every returned box with the GDS
 extent of every test cell, places each proc at an origin and reads its box back, and lands a via at the four
-corners of every pin of ``pair_centroid_test``, ``res_array_test`` and ``cap_array_test`` before LVS.
+corners of every pin of ``pair_centroid_test``, ``res_array_test`` and ``cap_array_test`` before LVS. The pins of
+``cap_array_test`` on TopMetal2, which has no metal above, and on TopMetal1, narrower than a TopVia2 with its
+enclosure, take no via there.
 
 ``mirror_cascode`` does not follow these rules yet. Its ``-origin`` places the centre of its device rows, its box
 leaves out the pSD past a p+ ring, and each pin is a point ``{x y layer}`` on its trunk or ring.
