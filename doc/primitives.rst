@@ -39,9 +39,6 @@ corners of every pin of ``pair_centroid_test``, ``res_array_test`` and ``cap_arr
 ``cap_array_test`` on TopMetal2, which has no metal above, and on TopMetal1, narrower than a TopVia2 with its
 enclosure, take no via there.
 
-``mirror_cascode`` does not follow these rules yet. Its ``-origin`` places the centre of its device rows, its box
-leaves out the pSD past a p+ ring, and each pin is a point ``{x y layer}`` on its trunk or ring.
-
 Differential pairs
 ------------------
 
@@ -219,11 +216,11 @@ gates to a pin that an external bias feeds (wide-swing form).
        name is distinct, except that the source may be the body.
    * - ``-origin``
      - {0 0}
-     - position of the child cell in the parent, um
+     - lower left corner of the box in the parent, um
 
-The return value is the dict of the pairs in its old form (see Placement and return value). REF, the outputs, the
-cascode gate and the source are pinned on metal3 at a point of their trunks, the body on metal1 at a point of the
-ring's lower side.
+The return value is the same dict as for the pairs. REF, the outputs, the cascode gate and the source are pinned on
+their metal3 trunks and the body on the ring's left side, as in the pairs. When the source is the body, that net is
+pinned on its trunk alone.
 
 Simple mirror
 -------------

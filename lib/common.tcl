@@ -429,18 +429,6 @@ proc primitives::open_child {caller name} {
     return [list $parent $child]
 }
 
-proc primitives::close_child {parent child name primitive origin} {
-    property primitive $primitive
-    load $parent -silent
-    lassign $origin x y
-    rect $x $y $x $y
-    getcell $child child 0 0
-    identify $name
-    set placed [select bbox]
-    select clear
-    return $placed
-}
-
 # Place the child being edited so that the lower left corner of all it writes
 # to GDS lands on origin. Returns that box in the parent and the offset of the
 # child's own coordinates.

@@ -151,10 +151,9 @@ proc primitives::mirror_close {o parent child name primitive drawn wires order t
     # ring, then trunks outside it
     set box [lmap value $drawn {snap $value}]
     set ring [guard_ring $box -type [dict get $info tap] -spacing $ring_spacing -pin 0]
-    lassign [dict get $ring bbox] rx1 ry1 rx2 ry2
+    lassign [dict get $ring outer] rx1 ry1 rx2 ry2
     lassign [dict get $ring inner] ix1 iy1 ix2 iy2
-    set outer $rx2
-    set x0 [snap [expr {$outer + ([dict get $info tap] eq "n" ? 0.31 : 0) + 0.5}]]
+    set x0 [snap [expr {[lindex [dict get $ring bbox] 2] + 0.5}]]
     set trunks [trunks $wires $order $x0]
 
     # dummy strips to the ring on metal1
@@ -178,21 +177,21 @@ proc primitives::mirror_close {o parent child name primitive drawn wires order t
         paint_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $high
     }
 
-    lassign $origin ox oy
-    set placed [close_child $parent $child $name $primitive $origin]
+    set placed [place_child $parent $child $name $primitive $origin]
+    lassign [dict get $placed offset] dx dy
 
-    # pins in the parent, on the trunks and the ring
+    # pins in the parent, on the trunks and the ring's left side
     set pins {}
     dict for {net trunk} $trunks {
         if {$net in $hidden} continue
-        lassign $trunk x y
-        dict set pins $net [pin $net metal3 [snap [expr {$x + $ox}]] [snap [expr {$y - 0.15 + $oy}]]]
+        lassign $trunk x y rect
+        dict set pins $net [pin_rect $net metal3 [shift_box $rect $dx $dy] [list [expr {$x + $dx}] [expr {$y - 0.15 + $dy}]]]
     }
     if {$source ne $body} {
-        dict set pins $body [pin $body metal1 [snap [expr {($rx1 + $rx2) / 2.0 + $ox}]] [snap [expr {($ry1 + $iy1) / 2.0 + $oy}]]]
+        dict set pins $body [pin_rect $body metal1 [shift_box [ring_side $ring left] $dx $dy]]
     }
 
-    return [dict create cell $child instance $name bbox $placed pins $pins]
+    return [dict create cell $child instance $name bbox [dict get $placed bbox] pins $pins]
 }
 
 proc primitives::mirror_cascode {name args} {

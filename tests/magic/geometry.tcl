@@ -6,7 +6,7 @@ package require primitives
 # the procs make of each other.
 set depth 0
 set calls {}
-foreach name {pair_interdigitated pair_centroid guard_ring mirror_cascode cap_array switched_cap cap_group res_array
+foreach name {pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple cap_array switched_cap cap_group res_array
               spiral_octagon via} {
     rename primitives::$name primitives::${name}_drawn
     proc primitives::$name {args} [string map [list NAME $name] {
@@ -90,6 +90,8 @@ set origin {3.5 -2.25}
 set placed {
     pair_interdigitated {primitives::pair_interdigitated xpair -w 4 -fingers 2 -origin {3.5 -2.25}}
     pair_centroid       {primitives::pair_centroid xpair -device sg13_lv_pmos -w 12 -fingers 8 -origin {3.5 -2.25}}
+    mirror_cascode      {primitives::mirror_cascode xmirror -device sg13_lv_pmos -origin {3.5 -2.25}}
+    mirror_simple       {primitives::mirror_simple xmirror -device sg13_lv_pmos -nets {REF OUT VDD VDD} -origin {3.5 -2.25}}
     cap_array           {primitives::cap_array xcap -w 2 -l 2 -ratios {1 2} -nets {T B0 B1} -origin {3.5 -2.25}}
     switched_cap        {primitives::switched_cap xbit -w 2 -l 2 -origin {3.5 -2.25}}
     cap_group           {primitives::cap_group xgroup -w 2 -l 2 -origin {3.5 -2.25}}
@@ -132,6 +134,8 @@ foreach {cell command} {
 set grid {
     pair_interdigitated origin {primitives::pair_interdigitated xpair -w 4 -fingers 2 -origin {0.001 0}}
     pair_centroid       origin {primitives::pair_centroid xpair -origin {0 -0.0025}}
+    mirror_cascode      origin {primitives::mirror_cascode xmirror -origin {0.001 0}}
+    mirror_simple       origin {primitives::mirror_simple xmirror -origin {0 0.002}}
     cap_array           origin {primitives::cap_array xcap -origin {0.001 0}}
     switched_cap        origin {primitives::switched_cap xbit -origin {0.001 0}}
     cap_group           origin {primitives::cap_group xgroup -origin {0.001 0}}

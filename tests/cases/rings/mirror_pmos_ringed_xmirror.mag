@@ -1,26 +1,26 @@
 magic
 tech ihp-sg13g2
-timestamp 1798019175
+timestamp 1798020105
 << checkpaint >>
-rect -1574 1411 1574 1579
-rect -1574 1359 1745 1411
-rect -1574 1270 1865 1359
-rect -1574 1219 1925 1270
-rect -1574 1144 1985 1219
-rect -3541 -841 1985 1144
-rect -3541 -1144 1865 -841
-rect -1574 -1261 1574 -1144
+rect -1664 1411 1664 1579
+rect -1664 1359 1804 1411
+rect -1664 1270 1924 1359
+rect -1664 1219 1984 1270
+rect -1664 1144 2044 1219
+rect -3597 -841 2044 1144
+rect -3597 -1144 1924 -841
+rect -1664 -1261 1664 -1144
 << nwell >>
-rect -574 -261 574 579
+rect -664 -261 664 579
 << pmos >>
-rect -423 218 -373 418
+rect -513 218 -463 418
 rect -335 218 -285 418
 rect -247 218 -197 418
 rect -69 218 -19 418
 rect 19 218 69 418
 rect 197 218 247 418
 rect 285 218 335 418
-rect 373 218 423 418
+rect 463 218 513 418
 rect -333 -100 -283 100
 rect -245 -100 -195 100
 rect -157 -100 -107 100
@@ -30,14 +30,18 @@ rect 107 -100 157 100
 rect 195 -100 245 100
 rect 283 -100 333 100
 << pdiff >>
-rect -457 411 -423 418
-rect -457 225 -450 411
-rect -434 225 -423 411
-rect -457 218 -423 225
-rect -373 411 -335 418
-rect -373 225 -362 411
+rect -547 411 -513 418
+rect -547 225 -540 411
+rect -524 225 -513 411
+rect -547 218 -513 225
+rect -463 411 -429 418
+rect -463 225 -452 411
+rect -436 225 -429 411
+rect -463 218 -429 225
+rect -369 411 -335 418
+rect -369 225 -362 411
 rect -346 225 -335 411
-rect -373 218 -335 225
+rect -369 218 -335 225
 rect -285 411 -247 418
 rect -285 225 -274 411
 rect -258 225 -247 411
@@ -66,14 +70,18 @@ rect 247 411 285 418
 rect 247 225 258 411
 rect 274 225 285 411
 rect 247 218 285 225
-rect 335 411 373 418
+rect 335 411 369 418
 rect 335 225 346 411
-rect 362 225 373 411
-rect 335 218 373 225
-rect 423 411 457 418
-rect 423 225 434 411
-rect 450 225 457 411
-rect 423 218 457 225
+rect 362 225 369 411
+rect 335 218 369 225
+rect 429 411 463 418
+rect 429 225 436 411
+rect 452 225 463 411
+rect 429 218 463 225
+rect 513 411 547 418
+rect 513 225 524 411
+rect 540 225 547 411
+rect 513 218 547 225
 rect -367 93 -333 100
 rect -367 -93 -360 93
 rect -344 -93 -333 93
@@ -111,7 +119,8 @@ rect 333 -93 344 93
 rect 360 -93 367 93
 rect 333 -100 367 -93
 << pdiffc >>
-rect -450 225 -434 411
+rect -540 225 -524 411
+rect -452 225 -436 411
 rect -362 225 -346 411
 rect -274 225 -258 411
 rect -186 225 -170 411
@@ -121,7 +130,8 @@ rect 80 225 96 411
 rect 170 225 186 411
 rect 258 225 274 411
 rect 346 225 362 411
-rect 434 225 450 411
+rect 436 225 452 411
+rect 524 225 540 411
 rect -360 -93 -344 93
 rect -272 -93 -256 93
 rect -184 -93 -168 93
@@ -132,35 +142,35 @@ rect 168 -93 184 93
 rect 256 -93 272 93
 rect 344 -93 360 93
 << nsubdiff >>
-rect -543 538 543 548
-rect -543 -220 -533 538
-rect -517 512 517 522
-rect -517 -194 -507 512
-rect 507 -194 517 512
-rect -517 -204 517 -194
-rect 533 -220 543 538
-rect -543 -230 543 -220
+rect -633 538 633 548
+rect -633 -220 -623 538
+rect -607 512 607 522
+rect -607 -194 -597 512
+rect 597 -194 607 512
+rect -607 -204 607 -194
+rect 623 -220 633 538
+rect -633 -230 633 -220
 << nsubdiffcont >>
-rect -533 522 533 538
-rect -533 -204 -517 522
-rect 517 -204 533 522
-rect -533 -220 533 -204
+rect -623 522 623 538
+rect -623 -204 -607 522
+rect 607 -204 623 522
+rect -623 -220 623 -204
 << poly >>
-rect -423 448 -373 455
-rect -423 432 -416 448
-rect -380 432 -373 448
-rect -423 418 -373 432
+rect -513 448 -463 455
+rect -513 432 -506 448
+rect -470 432 -463 448
+rect -513 418 -463 432
 rect -335 418 -285 455
 rect -247 418 -197 455
 rect -69 418 -19 455
 rect 19 418 69 455
 rect 197 418 247 455
 rect 285 418 335 455
-rect 373 448 423 455
-rect 373 432 380 448
-rect 416 432 423 448
-rect 373 418 423 432
-rect -423 181 -373 218
+rect 463 448 513 455
+rect 463 432 470 448
+rect 506 432 513 448
+rect 463 418 513 432
+rect -513 181 -463 218
 rect -335 204 -285 218
 rect -335 188 -328 204
 rect -292 188 -285 204
@@ -185,7 +195,7 @@ rect 285 204 335 218
 rect 285 188 292 204
 rect 328 188 335 204
 rect 285 181 335 188
-rect 373 181 423 218
+rect 463 181 513 218
 rect -333 130 -283 137
 rect -333 114 -326 130
 rect -290 114 -283 130
@@ -227,8 +237,8 @@ rect 238 -130 245 -114
 rect 195 -137 245 -130
 rect 283 -137 333 -100
 << polycont >>
-rect -416 432 -380 448
-rect 380 432 416 448
+rect -506 432 -470 448
+rect 470 432 506 448
 rect -328 188 -292 204
 rect -240 188 -204 204
 rect -62 188 -26 204
@@ -244,24 +254,30 @@ rect 26 -130 62 -114
 rect 114 -130 150 -114
 rect 202 -130 238 -114
 << metal1 >>
-rect -543 538 543 548
-rect -543 -220 -533 538
-rect -517 512 517 522
-rect -517 -194 -507 512
-rect -455 448 -375 462
-rect -455 432 -416 448
-rect -380 432 -375 448
-rect 375 448 455 462
-rect 375 432 380 448
-rect 416 432 455 448
-rect -455 411 -429 432
-rect 429 411 455 432
-rect -455 302 -450 411
-rect -434 302 -429 411
-rect -455 282 -452 302
-rect -432 282 -429 302
-rect -455 225 -450 282
-rect -434 225 -429 282
+rect -633 538 633 548
+rect -633 -220 -623 538
+rect -607 512 607 522
+rect -607 333 -597 512
+rect -545 448 -465 462
+rect -545 432 -506 448
+rect -470 432 -465 448
+rect 431 448 511 462
+rect 431 432 470 448
+rect 506 432 511 448
+rect -545 411 -519 432
+rect 431 411 457 432
+rect -545 333 -540 411
+rect -607 303 -540 333
+rect -607 -194 -597 303
+rect -545 225 -540 303
+rect -524 333 -519 411
+rect -457 333 -452 411
+rect -524 303 -452 333
+rect -524 225 -519 303
+rect -457 225 -452 303
+rect -436 333 -431 411
+rect -436 303 -429 333
+rect -436 225 -431 303
 rect -367 302 -362 411
 rect -346 302 -341 411
 rect -367 282 -364 302
@@ -312,16 +328,22 @@ rect 253 225 258 230
 rect 274 225 279 230
 rect 341 302 346 411
 rect 362 302 367 411
+rect 431 333 436 411
+rect 429 303 436 333
 rect 341 282 344 302
 rect 364 282 367 302
 rect 341 225 346 282
 rect 362 225 367 282
-rect 429 302 434 411
-rect 450 302 455 411
-rect 429 282 432 302
-rect 452 282 455 302
-rect 429 225 434 282
-rect 450 225 455 282
+rect 431 225 436 303
+rect 452 333 457 411
+rect 519 333 524 411
+rect 452 303 524 333
+rect 452 225 457 303
+rect 519 225 524 303
+rect 540 333 545 411
+rect 597 333 607 512
+rect 540 303 607 333
+rect 540 225 545 303
 rect -333 188 -328 204
 rect -292 188 -240 204
 rect -204 188 -199 204
@@ -420,14 +442,11 @@ rect 54 -139 122 -130
 rect 142 -139 210 -130
 rect 230 -139 243 -130
 rect -243 -144 243 -139
-rect 507 -194 517 512
-rect -517 -204 517 -194
-rect 533 -220 543 538
-rect -543 -230 543 -220
+rect 597 -194 607 303
+rect -607 -204 607 -194
+rect 623 -220 633 538
+rect -633 -230 633 -220
 << via1 >>
-rect -452 282 -450 302
-rect -450 282 -434 302
-rect -434 282 -432 302
 rect -364 282 -362 302
 rect -362 282 -346 302
 rect -346 282 -344 302
@@ -455,9 +474,6 @@ rect 274 230 276 250
 rect 344 282 346 302
 rect 346 282 362 302
 rect 362 282 364 302
-rect 432 282 434 302
-rect 434 282 450 302
-rect 450 282 452 302
 rect -320 188 -300 199
 rect -232 188 -212 199
 rect -320 179 -300 188
@@ -510,118 +526,116 @@ rect 34 -139 54 -130
 rect 122 -139 142 -130
 rect 210 -139 230 -130
 << metal2 >>
-rect -101 406 745 411
+rect -101 406 804 411
 rect -101 386 -98 406
 rect -78 386 78 406
-rect 98 386 720 406
-rect 740 386 745 406
-rect -101 381 745 386
-rect -101 354 865 359
+rect 98 386 779 406
+rect 799 386 804 406
+rect -101 381 804 386
+rect -101 354 924 359
 rect -101 334 -10 354
-rect 10 334 840 354
-rect 860 334 865 354
-rect -101 329 865 334
-rect -455 302 805 307
-rect -455 282 -452 302
-rect -432 282 -364 302
+rect 10 334 899 354
+rect 919 334 924 354
+rect -101 329 924 334
+rect -367 302 864 307
+rect -367 282 -364 302
 rect -344 282 -188 302
 rect -168 282 168 302
 rect 188 282 344 302
-rect 364 282 432 302
-rect 452 282 780 302
-rect 800 282 805 302
-rect -455 277 805 282
-rect -455 250 925 255
-rect -455 230 -276 250
+rect 364 282 839 302
+rect 859 282 864 302
+rect -367 277 864 282
+rect -367 250 984 255
+rect -367 230 -276 250
 rect -256 230 256 250
-rect 276 230 900 250
-rect 920 230 925 250
-rect -455 225 925 230
-rect -333 199 985 204
+rect 276 230 959 250
+rect 979 230 984 250
+rect -367 225 984 230
+rect -333 199 1044 204
 rect -333 179 -320 199
 rect -300 179 -232 199
 rect -212 179 -54 199
 rect -34 179 34 199
 rect 54 179 212 199
 rect 232 179 300 199
-rect 320 179 960 199
-rect 980 179 985 199
-rect -333 174 985 179
-rect -365 88 685 93
+rect 320 179 1019 199
+rect 1039 179 1044 199
+rect -333 174 1044 179
+rect -365 88 744 93
 rect -365 68 -362 88
 rect -342 68 -274 88
 rect -254 68 -98 88
 rect -78 68 78 88
 rect 98 68 254 88
 rect 274 68 342 88
-rect 362 68 660 88
-rect 680 68 685 88
-rect -365 63 685 68
-rect -365 36 745 41
+rect 362 68 719 88
+rect 739 68 744 88
+rect -365 63 744 68
+rect -365 36 804 41
 rect -365 16 -10 36
-rect 10 16 720 36
-rect 740 16 745 36
-rect -365 11 745 16
-rect -365 -16 805 -11
+rect 10 16 779 36
+rect 799 16 804 36
+rect -365 11 804 16
+rect -365 -16 864 -11
 rect -365 -36 -186 -16
 rect -166 -36 166 -16
-rect 186 -36 780 -16
-rect 800 -36 805 -16
-rect -365 -41 805 -36
-rect -243 -119 865 -114
+rect 186 -36 839 -16
+rect 859 -36 864 -16
+rect -365 -41 864 -36
+rect -243 -119 924 -114
 rect -243 -139 -230 -119
 rect -210 -139 -142 -119
 rect -122 -139 -54 -119
 rect -34 -139 34 -119
 rect 54 -139 122 -119
 rect 142 -139 210 -119
-rect 230 -139 840 -119
-rect 860 -139 865 -119
-rect -243 -144 865 -139
+rect 230 -139 899 -119
+rect 919 -139 924 -119
+rect -243 -144 924 -139
 << via2 >>
-rect 720 386 740 406
-rect 840 334 860 354
-rect 780 282 800 302
-rect 900 230 920 250
-rect 960 179 980 199
-rect 660 68 680 88
-rect 720 16 740 36
-rect 780 -36 800 -16
-rect 840 -139 860 -119
+rect 779 386 799 406
+rect 899 334 919 354
+rect 839 282 859 302
+rect 959 230 979 250
+rect 1019 179 1039 199
+rect 719 68 739 88
+rect 779 16 799 36
+rect 839 -36 859 -16
+rect 899 -139 919 -119
 << metal3 >>
-rect 715 406 745 411
-rect 715 386 720 406
-rect 740 386 745 406
-rect 655 88 685 108
-rect 655 68 660 88
-rect 680 68 685 88
-rect 655 48 685 68
-rect 715 36 745 386
-rect 835 354 865 359
-rect 835 334 840 354
-rect 860 334 865 354
-rect 715 16 720 36
-rect 740 16 745 36
-rect 715 11 745 16
-rect 775 302 805 307
-rect 775 282 780 302
-rect 800 282 805 302
-rect 775 -16 805 282
-rect 775 -36 780 -16
-rect 800 -36 805 -16
-rect 775 -41 805 -36
-rect 835 -119 865 334
-rect 895 250 925 270
-rect 895 230 900 250
-rect 920 230 925 250
-rect 895 210 925 230
-rect 955 199 985 219
-rect 955 179 960 199
-rect 980 179 985 199
-rect 955 159 985 179
-rect 835 -139 840 -119
-rect 860 -139 865 -119
-rect 835 -144 865 -139
+rect 774 406 804 411
+rect 774 386 779 406
+rect 799 386 804 406
+rect 714 88 744 108
+rect 714 68 719 88
+rect 739 68 744 88
+rect 714 48 744 68
+rect 774 36 804 386
+rect 894 354 924 359
+rect 894 334 899 354
+rect 919 334 924 354
+rect 774 16 779 36
+rect 799 16 804 36
+rect 774 11 804 16
+rect 834 302 864 307
+rect 834 282 839 302
+rect 859 282 864 302
+rect 834 -16 864 282
+rect 834 -36 839 -16
+rect 859 -36 864 -16
+rect 834 -41 864 -36
+rect 894 -119 924 334
+rect 954 250 984 270
+rect 954 230 959 250
+rect 979 230 984 250
+rect 954 210 984 230
+rect 1014 199 1044 219
+rect 1014 179 1019 199
+rect 1039 179 1044 199
+rect 1014 159 1044 179
+rect 894 -139 899 -119
+rect 919 -139 924 -119
+rect 894 -144 924 -139
 << properties >>
 string primitive mirror_cascode
 << end >>

@@ -1,22 +1,21 @@
 magic
 tech ihp-sg13g2
-magscale 1 2
-timestamp 1798019175
+timestamp 1798020105
 << checkpaint >>
-rect -3086 -2460 3732 3096
+rect -997 -997 2592 1781
 << metal1 >>
-rect -20 -447 20 -407
+rect 11 382 31 402
 << metal3 >>
-rect 1562 668 1602 708
-rect 1682 490 1722 530
-rect 1202 166 1242 206
+rect 1507 567 1527 587
+rect 1567 478 1587 498
+rect 1327 316 1347 336
 use mirror_unringed_xmirror  xmirror
-timestamp 1798019175
-transform 1 0 0 0 1 0
-box -1086 -460 1732 1096
+timestamp 1798020105
+transform 1 0 636 0 1 233
+box -633 -230 956 548
 << labels >>
-rlabel metal3 1202 166 1242 206 0 S
-rlabel metal3 1562 668 1602 708 0 REF
-rlabel metal3 1682 490 1722 530 0 OUT
-rlabel metal1 -20 -447 20 -407 0 VSS
+rlabel metal3 1327 316 1347 336 0 S
+rlabel metal3 1507 567 1527 587 0 REF
+rlabel metal3 1567 478 1587 498 0 OUT
+rlabel metal1 11 382 31 402 0 VSS
 << end >>

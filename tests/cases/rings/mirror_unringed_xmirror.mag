@@ -1,19 +1,19 @@
 magic
 tech ihp-sg13g2
-timestamp 1798019175
+timestamp 1798020105
 << checkpaint >>
-rect -1543 1144 1866 1548
-rect -3510 -1144 1866 1144
-rect -1543 -1230 1866 -1144
+rect -1633 1144 1956 1548
+rect -3566 -1144 1956 1144
+rect -1633 -1230 1956 -1144
 << nmos >>
-rect -423 218 -373 418
+rect -513 218 -463 418
 rect -335 218 -285 418
 rect -247 218 -197 418
 rect -69 218 -19 418
 rect 19 218 69 418
 rect 197 218 247 418
 rect 285 218 335 418
-rect 373 218 423 418
+rect 463 218 513 418
 rect -333 -100 -283 100
 rect -245 -100 -195 100
 rect -157 -100 -107 100
@@ -23,14 +23,18 @@ rect 107 -100 157 100
 rect 195 -100 245 100
 rect 283 -100 333 100
 << ndiff >>
-rect -457 411 -423 418
-rect -457 225 -450 411
-rect -434 225 -423 411
-rect -457 218 -423 225
-rect -373 411 -335 418
-rect -373 225 -362 411
+rect -547 411 -513 418
+rect -547 225 -540 411
+rect -524 225 -513 411
+rect -547 218 -513 225
+rect -463 411 -429 418
+rect -463 225 -452 411
+rect -436 225 -429 411
+rect -463 218 -429 225
+rect -369 411 -335 418
+rect -369 225 -362 411
 rect -346 225 -335 411
-rect -373 218 -335 225
+rect -369 218 -335 225
 rect -285 411 -247 418
 rect -285 225 -274 411
 rect -258 225 -247 411
@@ -59,14 +63,18 @@ rect 247 411 285 418
 rect 247 225 258 411
 rect 274 225 285 411
 rect 247 218 285 225
-rect 335 411 373 418
+rect 335 411 369 418
 rect 335 225 346 411
-rect 362 225 373 411
-rect 335 218 373 225
-rect 423 411 457 418
-rect 423 225 434 411
-rect 450 225 457 411
-rect 423 218 457 225
+rect 362 225 369 411
+rect 335 218 369 225
+rect 429 411 463 418
+rect 429 225 436 411
+rect 452 225 463 411
+rect 429 218 463 225
+rect 513 411 547 418
+rect 513 225 524 411
+rect 540 225 547 411
+rect 513 218 547 225
 rect -367 93 -333 100
 rect -367 -93 -360 93
 rect -344 -93 -333 93
@@ -104,7 +112,8 @@ rect 333 -93 344 93
 rect 360 -93 367 93
 rect 333 -100 367 -93
 << ndiffc >>
-rect -450 225 -434 411
+rect -540 225 -524 411
+rect -452 225 -436 411
 rect -362 225 -346 411
 rect -274 225 -258 411
 rect -186 225 -170 411
@@ -114,7 +123,8 @@ rect 80 225 96 411
 rect 170 225 186 411
 rect 258 225 274 411
 rect 346 225 362 411
-rect 434 225 450 411
+rect 436 225 452 411
+rect 524 225 540 411
 rect -360 -93 -344 93
 rect -272 -93 -256 93
 rect -184 -93 -168 93
@@ -125,21 +135,21 @@ rect 168 -93 184 93
 rect 256 -93 272 93
 rect 344 -93 360 93
 << poly >>
-rect -423 448 -373 455
-rect -423 432 -416 448
-rect -380 432 -373 448
-rect -423 418 -373 432
+rect -513 448 -463 455
+rect -513 432 -506 448
+rect -470 432 -463 448
+rect -513 418 -463 432
 rect -335 418 -285 455
 rect -247 418 -197 455
 rect -69 418 -19 455
 rect 19 418 69 455
 rect 197 418 247 455
 rect 285 418 335 455
-rect 373 448 423 455
-rect 373 432 380 448
-rect 416 432 423 448
-rect 373 418 423 432
-rect -423 181 -373 218
+rect 463 448 513 455
+rect 463 432 470 448
+rect 506 432 513 448
+rect 463 418 513 432
+rect -513 181 -463 218
 rect -335 204 -285 218
 rect -335 188 -328 204
 rect -292 188 -285 204
@@ -164,7 +174,7 @@ rect 285 204 335 218
 rect 285 188 292 204
 rect 328 188 335 204
 rect 285 181 335 188
-rect 373 181 423 218
+rect 463 181 513 218
 rect -333 130 -283 137
 rect -333 114 -326 130
 rect -290 114 -283 130
@@ -206,8 +216,8 @@ rect 238 -130 245 -114
 rect 195 -137 245 -130
 rect 283 -137 333 -100
 << polycont >>
-rect -416 432 -380 448
-rect 380 432 416 448
+rect -506 432 -470 448
+rect 470 432 506 448
 rect -328 188 -292 204
 rect -240 188 -204 204
 rect -62 188 -26 204
@@ -223,22 +233,28 @@ rect 26 -130 62 -114
 rect 114 -130 150 -114
 rect 202 -130 238 -114
 << metal1 >>
-rect -543 512 543 548
-rect -543 -194 -507 512
-rect -455 448 -375 462
-rect -455 432 -416 448
-rect -380 432 -375 448
-rect 375 448 455 462
-rect 375 432 380 448
-rect 416 432 455 448
-rect -455 411 -429 432
-rect 429 411 455 432
-rect -455 302 -450 411
-rect -434 302 -429 411
-rect -455 282 -452 302
-rect -432 282 -429 302
-rect -455 225 -450 282
-rect -434 225 -429 282
+rect -633 512 633 548
+rect -633 333 -597 512
+rect -545 448 -465 462
+rect -545 432 -506 448
+rect -470 432 -465 448
+rect 431 448 511 462
+rect 431 432 470 448
+rect 506 432 511 448
+rect -545 411 -519 432
+rect 431 411 457 432
+rect -545 333 -540 411
+rect -633 303 -540 333
+rect -633 -194 -597 303
+rect -545 225 -540 303
+rect -524 333 -519 411
+rect -457 333 -452 411
+rect -524 303 -452 333
+rect -524 225 -519 303
+rect -457 225 -452 303
+rect -436 333 -431 411
+rect -436 303 -429 333
+rect -436 225 -431 303
 rect -367 302 -362 411
 rect -346 302 -341 411
 rect -367 282 -364 302
@@ -289,16 +305,22 @@ rect 253 225 258 230
 rect 274 225 279 230
 rect 341 302 346 411
 rect 362 302 367 411
+rect 431 333 436 411
+rect 429 303 436 333
 rect 341 282 344 302
 rect 364 282 367 302
 rect 341 225 346 282
 rect 362 225 367 282
-rect 429 302 434 411
-rect 450 302 455 411
-rect 429 282 432 302
-rect 452 282 455 302
-rect 429 225 434 282
-rect 450 225 455 282
+rect 431 225 436 303
+rect 452 333 457 411
+rect 519 333 524 411
+rect 452 303 524 333
+rect 452 225 457 303
+rect 519 225 524 303
+rect 540 333 545 411
+rect 597 333 633 512
+rect 540 303 633 333
+rect 540 225 545 303
 rect -333 188 -328 204
 rect -292 188 -240 204
 rect -204 188 -199 204
@@ -397,12 +419,9 @@ rect 54 -139 122 -130
 rect 142 -139 210 -130
 rect 230 -139 243 -130
 rect -243 -144 243 -139
-rect 507 -194 543 512
-rect -543 -230 543 -194
+rect 597 -194 633 303
+rect -633 -230 633 -194
 << via1 >>
-rect -452 282 -450 302
-rect -450 282 -434 302
-rect -434 282 -432 302
 rect -364 282 -362 302
 rect -362 282 -346 302
 rect -346 282 -344 302
@@ -430,9 +449,6 @@ rect 274 230 276 250
 rect 344 282 346 302
 rect 346 282 362 302
 rect 362 282 364 302
-rect 432 282 434 302
-rect 434 282 450 302
-rect 450 282 452 302
 rect -320 188 -300 199
 rect -232 188 -212 199
 rect -320 179 -300 188
@@ -485,117 +501,115 @@ rect 34 -139 54 -130
 rect 122 -139 142 -130
 rect 210 -139 230 -130
 << metal2 >>
-rect -101 406 686 411
+rect -101 406 776 411
 rect -101 386 -98 406
 rect -78 386 78 406
-rect 98 386 661 406
-rect 681 386 686 406
-rect -101 381 686 386
-rect -101 354 806 359
+rect 98 386 751 406
+rect 771 386 776 406
+rect -101 381 776 386
+rect -101 354 896 359
 rect -101 334 -10 354
-rect 10 334 781 354
-rect 801 334 806 354
-rect -101 329 806 334
-rect -455 302 746 307
-rect -455 282 -452 302
-rect -432 282 -364 302
+rect 10 334 871 354
+rect 891 334 896 354
+rect -101 329 896 334
+rect -367 302 836 307
+rect -367 282 -364 302
 rect -344 282 -188 302
 rect -168 282 168 302
 rect 188 282 344 302
-rect 364 282 432 302
-rect 452 282 721 302
-rect 741 282 746 302
-rect -455 277 746 282
-rect -455 250 866 255
-rect -455 230 -276 250
+rect 364 282 811 302
+rect 831 282 836 302
+rect -367 277 836 282
+rect -367 250 956 255
+rect -367 230 -276 250
 rect -256 230 256 250
-rect 276 230 841 250
-rect 861 230 866 250
-rect -455 225 866 230
-rect -333 199 806 204
+rect 276 230 931 250
+rect 951 230 956 250
+rect -367 225 956 230
+rect -333 199 896 204
 rect -333 179 -320 199
 rect -300 179 -232 199
 rect -212 179 -54 199
 rect -34 179 34 199
 rect 54 179 212 199
 rect 232 179 300 199
-rect 320 179 781 199
-rect 801 179 806 199
-rect -333 174 806 179
-rect -365 88 626 93
+rect 320 179 871 199
+rect 891 179 896 199
+rect -333 174 896 179
+rect -365 88 716 93
 rect -365 68 -362 88
 rect -342 68 -274 88
 rect -254 68 -98 88
 rect -78 68 78 88
 rect 98 68 254 88
 rect 274 68 342 88
-rect 362 68 601 88
-rect 621 68 626 88
-rect -365 63 626 68
-rect -365 36 686 41
+rect 362 68 691 88
+rect 711 68 716 88
+rect -365 63 716 68
+rect -365 36 776 41
 rect -365 16 -10 36
-rect 10 16 661 36
-rect 681 16 686 36
-rect -365 11 686 16
-rect -365 -16 746 -11
+rect 10 16 751 36
+rect 771 16 776 36
+rect -365 11 776 16
+rect -365 -16 836 -11
 rect -365 -36 -186 -16
 rect -166 -36 166 -16
-rect 186 -36 721 -16
-rect 741 -36 746 -16
-rect -365 -41 746 -36
-rect -243 -119 686 -114
+rect 186 -36 811 -16
+rect 831 -36 836 -16
+rect -365 -41 836 -36
+rect -243 -119 776 -114
 rect -243 -139 -230 -119
 rect -210 -139 -142 -119
 rect -122 -139 -54 -119
 rect -34 -139 34 -119
 rect 54 -139 122 -119
 rect 142 -139 210 -119
-rect 230 -139 661 -119
-rect 681 -139 686 -119
-rect -243 -144 686 -139
+rect 230 -139 751 -119
+rect 771 -139 776 -119
+rect -243 -144 776 -139
 << via2 >>
-rect 661 386 681 406
-rect 781 334 801 354
-rect 721 282 741 302
-rect 841 230 861 250
-rect 781 179 801 199
-rect 601 68 621 88
-rect 661 16 681 36
-rect 721 -36 741 -16
-rect 661 -139 681 -119
+rect 751 386 771 406
+rect 871 334 891 354
+rect 811 282 831 302
+rect 931 230 951 250
+rect 871 179 891 199
+rect 691 68 711 88
+rect 751 16 771 36
+rect 811 -36 831 -16
+rect 751 -139 771 -119
 << metal3 >>
-rect 656 406 686 411
-rect 656 386 661 406
-rect 681 386 686 406
-rect 596 88 626 108
-rect 596 68 601 88
-rect 621 68 626 88
-rect 596 48 626 68
-rect 656 36 686 386
-rect 776 354 806 359
-rect 776 334 781 354
-rect 801 334 806 354
-rect 656 16 661 36
-rect 681 16 686 36
-rect 656 -119 686 16
-rect 716 302 746 307
-rect 716 282 721 302
-rect 741 282 746 302
-rect 716 -16 746 282
-rect 776 199 806 334
-rect 836 250 866 270
-rect 836 230 841 250
-rect 861 230 866 250
-rect 836 210 866 230
-rect 776 179 781 199
-rect 801 179 806 199
-rect 776 174 806 179
-rect 716 -36 721 -16
-rect 741 -36 746 -16
-rect 716 -41 746 -36
-rect 656 -139 661 -119
-rect 681 -139 686 -119
-rect 656 -144 686 -139
+rect 746 406 776 411
+rect 746 386 751 406
+rect 771 386 776 406
+rect 686 88 716 108
+rect 686 68 691 88
+rect 711 68 716 88
+rect 686 48 716 68
+rect 746 36 776 386
+rect 866 354 896 359
+rect 866 334 871 354
+rect 891 334 896 354
+rect 746 16 751 36
+rect 771 16 776 36
+rect 746 -119 776 16
+rect 806 302 836 307
+rect 806 282 811 302
+rect 831 282 836 302
+rect 806 -16 836 282
+rect 866 199 896 334
+rect 926 250 956 270
+rect 926 230 931 250
+rect 951 230 956 250
+rect 926 210 956 230
+rect 866 179 871 199
+rect 891 179 896 199
+rect 866 174 896 179
+rect 806 -36 811 -16
+rect 831 -36 836 -16
+rect 806 -41 836 -36
+rect 746 -139 751 -119
+rect 771 -139 776 -119
+rect 746 -144 776 -139
 << properties >>
 string primitive mirror_cascode
 << end >>
