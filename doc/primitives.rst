@@ -108,19 +108,7 @@ cases are listed in ``tests/cases/pairs_body/nets.txt`` and run by ``tests/pairs
 
 The test cell ``pair_body_test`` holds a PMOS ``pair_centroid`` of 16/1 um per device in 8 fingers with its source on
 its n-well (S), and beside it an NMOS ``pair_interdigitated`` of 8/0.5 um per device in 4 fingers with its source on
-VSS. The NMOS pair's p+ ring is the cell's only substrate tie. ``signoff run signoff/primitives.toml`` on commit
-183d66a ended SIGNOFF PASS, with drc, lvs and pex passed for the cell.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22
-
-   * - cell
-     - area (um²)
-     - wiring (fF)
-   * - pair_body_test
-     - 295.34
-     - 58.89
+VSS. The NMOS pair's p+ ring is the cell's only substrate tie. Its figures are in the table of test cells.
 
 Guard ring
 ----------
@@ -548,22 +536,8 @@ The test cell ``via_test`` holds all 15 stacks from Metal1 to TopMetal1, one row
 10 x 8 um pitch. Each stack is a net of its own, named after its end metals (M1_M2 to M5_TM1), with a stub of 2 um
 to the left on its lowest metal and of 3 um to the right on its highest, each with a pin at its far end. Sign-off
 of an analog cell needs a device in the schematic, so a 2 x 2 um cap_cmim unit (``cap_group``) sits apart on pins
-CT and CB. By ``signoff run signoff/primitives.toml`` on commit 1548c21, which ended SIGNOFF PASS:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - check
-     - result
-   * - drc
-     - no violation
-   * - lvs
-     - 1 device and 17 ports match
-   * - pex
-     - 9.09 fF of wiring
-   * - area
-     - 2154.7 um²
+CT and CB. In sign-off its lvs matches the one device and 17 ports, and its figures are in the table of test
+cells.
 
 Test cells
 ----------
@@ -581,6 +555,9 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
    * - pair_centroid_test
      - NMOS pair, 16/1 um per device in 8 fingers, ABBA over BAAB, one dummy at each row end, p+ ring. This is the
        size of the LDO amplifier's input pair.
+   * - pair_body_test
+     - PMOS pair_centroid, 16/1 um per device in 8 fingers, and NMOS pair_interdigitated, 8/0.5 um per device in 4
+       fingers, each with its source on its body. LVS checks the tie from each ring to its source trunk.
    * - guard_ring_test
      - PMOS interdigitated pair, 4/1 um per device in 2 fingers, in its n-well ring (body VDD), with a p+ ring (VSS)
        drawn around it by ``guard_ring``
@@ -602,11 +579,13 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
    * - spiral_test
      - octagonal spiral of 3 turns, 15 um wide at 2.1 um spacing, 216 um inside (314 um outside), with a p+ ring
        (VSS) around its 30 um keep-out, the LNA's stage-2 load
+   * - via_test
+     - the 15 via stacks between every two metals from Metal1 to TopMetal1, each on its own net with a pin on its
+       lowest and highest metal, beside one 2 x 2 um cap_cmim unit
 
-The figures below come from ``signoff run signoff/primitives.toml`` in ``.ci/run`` on a clean clone of commit
-9231ec7, which ended SIGNOFF PASS. The three mirror rows come from a run of the same command on commit ba80f06, after
-the cascode row's dummies moved to the ring, which also ended SIGNOFF PASS with drc, lvs and pex passed for all ten
-cells. Wiring is the capacitance that pex extracted on the drawn interconnect.
+The figures below come from ``signoff run signoff/primitives.toml`` on commit b6e185d, which ended SIGNOFF PASS with
+drc, lvs and pex passed for all twelve cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
+that pex extracted on the drawn interconnect.
 
 .. list-table::
    :header-rows: 1
@@ -616,35 +595,41 @@ cells. Wiring is the capacitance that pex extracted on the drawn interconnect.
      - area (um²)
      - wiring (fF)
    * - pair_interdigitated_test
-     - 140.22
-     - 39.57
+     - 140.36
+     - 39.59
    * - pair_centroid_test
-     - 149.35
-     - 46.01
+     - 149.59
+     - 46.06
+   * - pair_body_test
+     - 295.85
+     - 58.93
    * - guard_ring_test
-     - 111.30
-     - 15.40
+     - 111.3
+     - 15.39
    * - mirror_cascode_test
-     - 1733.1
+     - 1733.5
      - 274.4
    * - mirror_cascode_pmos_test
-     - 172.0
-     - 36.0
+     - 172
+     - 36
    * - mirror_simple_test
-     - 413.0
-     - 63.0
+     - 413
+     - 63
    * - res_array_test
      - 1025.5
      - 117.6
    * - cap_array_test
      - 1799
-     - 75.5
+     - 77.4
    * - switched_cap_test
-     - 4867
+     - 4669
      - 165.1
    * - spiral_test
      - 143400
      - 332.4
+   * - via_test
+     - 2052
+     - 9.09
 
 Pair offset
 -----------
