@@ -226,6 +226,106 @@ source strap and one drain strap for each branch on Metal2 across each finger, s
 is the same dict, with REF, the outputs and the source pinned on metal3 and the body on metal1 at the ring. The
 parameter cases of this proc and the drawn cases of both mirrors are in ``tests/magic/mirror_simple.tcl``.
 
+Multi-finger device
+-------------------
+
+``mos_array NAME ?options?`` draws one sg13_lv_nmos or sg13_lv_pmos device of many fingers in a single diffusion
+strip, for a wide RF device such as the LNA's input device M1 (199.8/0.13 um in 45 fingers of 4.44 um), its one-finger
+bias replica and the stage-2 input device M3 (200/0.13 um in 40 fingers of 5 um). Dummy fingers close both ends of
+the strip. Source and drain alternate from the left, so the dummies on the left share the source contact. With an
+odd finger count the strip ends on a drain, and the dummies on the right then have every terminal on the drain.
+Either way LVS drops them as shorted devices, and the schematic holds no dummy. Source and drain are strapped on
+metal2 across every finger, and each net is joined on a metal3 trunk right of the guard ring, as in the pairs. An
+NMOS device gets a p+ ring, a PMOS device an n+ ring in its n-well.
+
+.. code-block:: tcl
+
+   primitives::mos_array xm1 -w 199.8 -l 0.13 -fingers 45 -nets {D0 RFIN LS VSS}
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - option
+     - default
+     - meaning
+   * - ``-device``
+     - sg13_lv_nmos
+     - sg13_lv_nmos or sg13_lv_pmos
+   * - ``-w``
+     - 20
+     - total width in um. Each finger is w/fingers, at least 0.15 um, a multiple of 0.01 um because the generator
+       centres the strip, and at least 0.96 um so that the source and drain straps fit across it.
+   * - ``-l``
+     - 0.13
+     - gate length in um, at least 0.13, on the 0.005 um grid
+   * - ``-fingers``
+     - 4
+     - active fingers, 1 or more
+   * - ``-dummies``
+     - 1
+     - dummy fingers at each end, 0 or more
+   * - ``-ring_spacing``
+     - 0.5
+     - gap in um between the strip and the inner edge of the guard ring, at least 0.3
+   * - ``-nets``
+     - {D G S B}
+     - drain, gate, source, body (ring). They must be distinct, except that the source may be the body, which is
+       then tied to the ring as in the pairs.
+   * - ``-origin``
+     - {0 0}
+     - lower left corner of the box in the parent, um
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - drain, gate, source
+     - metal3
+     - the net's trunk, 0.3 um wide, right of the ring at 0.6 um pitch, in the order source, drain, gate
+   * - body
+     - metal1
+     - the ring's left side, 0.36 um wide. A body on the source has no pin of its own.
+
+The parameter cases, the drawn devices (M1, its replica and M3 among them) and the ring cases are in
+``tests/magic/mos_array.tcl``, run by ``tests/mos_array.test``.
+
+Gate resistance
+~~~~~~~~~~~~~~~
+
+Every active finger keeps the generator's gate contact at both ends. The contacts of each end are joined by a
+metal1 bar under a metal2 strap of the same width (0.3 um), with a via1 over every finger, and both straps run to
+the gate trunk. A dummy keeps only its top contact, which ties it to its end column. With both ends contacted the
+gate poly of one finger contributes rshg W / (12 L) instead of rshg W / (3 L). The kit's RF models give rshg = 3
+ohm/sq for sg13_lv_nmos and 20 ohm/sq for sg13_lv_pmos (``sg13g2_moslv_parm.lib``), and the default models
+(rfmode=0) none, so the term is added by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - device
+     - one finger
+     - fingers in parallel
+     - one end contacted
+   * - M1, 45 x 4.44/0.13 um
+     - 8.54 ohm
+     - 0.19 ohm
+     - 0.76 ohm
+   * - M3, 40 x 5/0.13 um
+     - 9.62 ohm
+     - 0.24 ohm
+     - 0.96 ohm
+
+The bars then dominate. The metal1 bar and its metal2 strap in parallel have about 0.049 ohm/sq (0.11 and 0.088
+ohm/sq in Magic's extraction rules). Across M1's 45 fingers at 0.51 um pitch one bar is about 76 squares, 3.7 ohm
+end to end, and fed from one end with the current spread along it, it acts as a third of that. The two bars in
+parallel give about 0.6 ohm, and M1's gate resistance is about 0.8 ohm, 1.6 % of the 50 ohm source. The wiring part
+comes from extraction, and the fixed rgo of the RF model (40 ohm per instance) is not a layout figure.
+
 Resistor array
 --------------
 
@@ -582,9 +682,12 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
    * - via_test
      - the 15 via stacks between every two metals from Metal1 to TopMetal1, each on its own net with a pin on its
        lowest and highest metal, beside one 2 x 2 um cap_cmim unit
+   * - mos_array_test
+     - NMOS device of the M1 kind, 44.4/0.13 um in 10 fingers of 4.44 um, one dummy at each end, p+ ring, and beside
+       it a PMOS device of 8/0.13 um in 4 fingers with its source on its n-well (VDD)
 
-The figures below come from ``signoff run signoff/primitives.toml`` on commit b6e185d, which ended SIGNOFF PASS with
-drc, lvs and pex passed for all twelve cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
+The figures below come from ``signoff run signoff/primitives.toml`` on commit 6e038eb, which ended SIGNOFF PASS with
+drc, lvs and pex passed for all thirteen cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
 that pex extracted on the drawn interconnect.
 
 .. list-table::
@@ -630,6 +733,9 @@ that pex extracted on the drawn interconnect.
    * - via_test
      - 2052
      - 9.09
+   * - mos_array_test
+     - 137.74
+     - 23.69
 
 Pair offset
 -----------
