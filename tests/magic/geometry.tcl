@@ -7,7 +7,7 @@ package require primitives
 set depth 0
 set calls {}
 foreach name {pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple cap_array switched_cap cap_group res_array
-              spiral_octagon via} {
+              spiral_octagon via steering_array} {
     rename primitives::$name primitives::${name}_drawn
     proc primitives::$name {args} [string map [list NAME $name] {
         incr ::depth
@@ -97,6 +97,7 @@ set placed {
     cap_group           {primitives::cap_group xgroup -w 2 -l 2 -origin {3.5 -2.25}}
     res_array           {primitives::res_array xres -w 1 -l 4 -ratios {2 2} -origin {3.5 -2.25}}
     spiral_octagon      {primitives::spiral_octagon xind -turns 1 -width 4 -spacing 2.1 -inner 60 -clearance 5 -origin {3.5 -2.25}}
+    steering_array      {primitives::steering_array xsteer -groups {1 3} -nets {S L D GLA VSS GLB GDB VSS} -origin {3.5 -2.25}}
 }
 foreach {name command} $placed {
     set cell origin_$name
@@ -141,6 +142,7 @@ set grid {
     cap_group           origin {primitives::cap_group xgroup -origin {0.001 0}}
     res_array           origin {primitives::res_array xres -origin {0.001 0}}
     spiral_octagon      origin {primitives::spiral_octagon xind -origin {0.001 0}}
+    steering_array      origin {primitives::steering_array xsteer -origin {0.001 0}}
     guard_ring          box    {primitives::guard_ring {0.001 0 4 4}}
     via                 x      {primitives::via metal1 metal2 0.001 0}
 }
