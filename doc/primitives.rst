@@ -226,6 +226,84 @@ source strap and one drain strap for each branch on Metal2 across each finger, s
 is the same dict, with REF, the outputs and the source pinned on metal3 and the body on metal1 at the ring. The
 parameter cases of this proc and the drawn cases of both mirrors are in ``tests/magic/mirror_simple.tcl``.
 
+Steering array
+--------------
+
+``steering_array NAME ?options?`` draws the split cascode of an LNA stage: equal units on one common source (the
+stage's input drain), each unit a load-side device with its drain on the load net and a dump-side device with its
+drain on the dump net. The units form groups, and each group has a load gate and a dump gate of its own, so that a
+mode moves a group from one side to the other while the total width on the source stays the same. Every device is
+drawn in finger pairs that share a drain contact, in one diffusion strip on the source, in the mirror-symmetric order
+of the mirrors, so that both sides of every group have their centroid at the middle of the row. A side with an odd
+number of finger pairs puts its last pair at the middle, load left of dump, half a pair from the centroid. Dummy
+fingers close both ends of the row with every terminal on the source, and the array sits in a guard ring.
+
+Load gates are contacted above the row and dump gates below it. Each gate net runs on a metal3 track of its own,
+the first group's next to the row, and joins its trunk right of the ring on metal2. A gate may be the body net (a
+dump gate held off on VSS, as in the LNA's fixed group), and is then strapped to the ring's right side. The source
+may be the body net, as for the mirrors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - option
+     - default
+     - meaning
+   * - ``-device``
+     - sg13_lv_nmos
+     - sg13_lv_nmos or sg13_lv_pmos
+   * - ``-w``
+     - 4
+     - width of one device of a unit in um, over its fingers. Each finger must hold three metal2 straps (1.48 um).
+   * - ``-l``
+     - 0.13
+     - gate length in um, at least 0.13, on the 0.005 um grid
+   * - ``-fingers``
+     - 2
+     - fingers of one device of a unit. Units times fingers must be even in every group.
+   * - ``-groups``
+     - {2 4}
+     - unit count of each group, the always-on group first by custom (for example {1 14})
+   * - ``-dummies``
+     - 1
+     - dummy fingers at each end of the row
+   * - ``-ring_spacing``
+     - 0.5
+     - gap in um between the devices with their gate tracks and the guard ring, at least 0.3
+   * - ``-nets``
+     - {S L D GL1 GD1 GL2 GD2 B}
+     - source, load, dump, then the load gate and the dump gate of each group, then the body. Every name is
+       distinct, except that the source and any gate may be the body.
+   * - ``-origin``
+     - {0 0}
+     - lower left corner of the box in the parent, um
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - source, load, dump, gates
+     - metal3
+     - the net's trunk, 0.3 um wide, right of the ring at 0.6 um pitch
+   * - body
+     - metal1
+     - the ring's left side, 0.36 um wide. A body on the source has no pin of its own, and a gate on the body is
+       reached through the ring.
+
+The LNA's stage-2 cascode is drawn by
+
+.. code-block:: tcl
+
+   primitives::steering_array xcas2 -w 10 -l 0.13 -fingers 2 -groups {9 11} \
+       -nets {D3 D2 VDD VCAS VSS S2A S2D VSS}
+
+The stage-1 cascode of ``lna/lna.spice`` (units of 3 fingers, a fixed group of one unit) has a side of 3 fingers,
+which the proc refuses. The parameter cases and the drawn cases are in ``tests/magic/steering.tcl``.
+
 Resistor array
 --------------
 
@@ -582,6 +660,9 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
    * - via_test
      - the 15 via stacks between every two metals from Metal1 to TopMetal1, each on its own net with a pin on its
        lowest and highest metal, beside one 2 x 2 um cap_cmim unit
+   * - steering_array_test
+     - NMOS steering array of 6 units of 4/0.13 um in 2 fingers on source S, groups of 2 and 4 units with load
+       gates GLA and GLB and dump gates GDA and GDB, load L, dump D, p+ ring (VSS)
 
 The figures below come from ``signoff run signoff/primitives.toml`` on commit b6e185d, which ended SIGNOFF PASS with
 drc, lvs and pex passed for all twelve cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
@@ -630,6 +711,11 @@ that pex extracted on the drawn interconnect.
    * - via_test
      - 2052
      - 9.09
+   * - steering_array_test
+     - 147.75
+     - 33.57
+
+The row of ``steering_array_test`` comes from the same command on commit 3912bb0, which also ended SIGNOFF PASS.
 
 Pair offset
 -----------
@@ -744,6 +830,51 @@ sigma. The test fails when the 30-seed sigma and the estimate differ by more tha
 30 samples a correct estimate passes about 99 times in 100, and a true sigma twice the estimate about 3 times in 1000.
 The PMOS terms of the kit are smaller than the NMOS ones, and the high Id/gm of a PMOS at L = 4 um lowers the
 threshold term further, so units of 32 um² meet the goal with room.
+
+Steering share
+--------------
+
+The bench ``steering`` (``cells/benches/steering.sp``) sinks 600 uA (100 uA a unit) from the source of
+``steering_array_test``, holds load and dump at VDD and the active gates at 0.8 V, and prints the load side's share of
+the current against its drawn share in two modes. ``load_share_all_error_pct`` has both groups on the load side
+(drawn share 1), and ``load_share_fixed_error_pct`` only the group of 2 units, with the group of 4 on the dump side
+(drawn share 2/6). A unit beside the array, at the array's source voltage, gives ``id_gm_mv``. The source sits at
+0.18 V at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - figure
+     - value
+     - source
+   * - fixed-group error without mismatch, tt / ss_hot / ff_cold
+     - +0.072 / +0.072 / +0.067 %
+     - signoff spec steering_systematic_error_pct (limit ±0.2 %)
+   * - all-groups error, 3 sigma, 30 samples at tt
+     - under 1e-5 %
+     - signoff stretch row steering_share_all_error_pct (goal 2 %, met)
+   * - fixed-group error, mean ± 3 sigma, 30 samples at tt
+     - -8.38 to +6.39 %
+     - signoff stretch row steering_share_fixed_error_pct (goal 2 %, missed)
+   * - fixed-group error sigma, 30 seeds at tt, schematic
+     - 3.08 %
+     - ``tests/steering.test``
+   * - the same, Pelgrom estimate at tt
+     - 3.06 %
+     - (1 - 2/6) times ``tclsh analysis/pelgrom.tcl -device sg13_lv_nmos -w 4 -l 0.13 -ratios "2 4" -id_gm 0.1075``
+   * - Id/gm of one unit at 100 uA, tt
+     - 107.5 mV
+     - the bench
+
+With every group on the load side the dump devices are off, so the share is 1 up to their leakage and no mismatch
+shows. With the fixed group alone, the share p moves by (1 - p) times the error of its 2 units against the 4 units on
+the dump side, which the mirror estimate gives. The test fails when the 30-seed sigma and the estimate differ by
+more than a factor of 1.4 either way. The threshold term dominates, because a 4/0.13 um unit has 0.52 um² of gate,
+so the array misses the 2 % goal by a factor of about 4, as the estimate predicts. The LNA's units are larger
+(10/0.13 and 13.32/0.13 um, 9 and 14 units in a group), which brings the share error down, and the gain steps of
+the modes are judged on the LNA's own rows. On the extracted netlist the 30 samples spread somewhat less (sigma
+about 2.5 %).
 
 Divider ratio
 -------------
@@ -955,7 +1086,7 @@ Ring check
 ----------
 
 ``tclsh checks/rings.tcl LAYOUT.mag ...`` loads each layout in Magic and finds the structures by their ``primitive``
-property. It fails, naming the cell and the instance, unless the gates of each pair, mirror or switched-capacitor
+property. It fails, naming the cell and the instance, unless the gates of each pair, mirror, steering array or switched-capacitor
 bit are enclosed by a closed tap ring of the right type (p+ for NMOS, n+ inside n-well for PMOS) with its inner edge
 no farther than 5 um from the gates (``-max_distance``). Taps that touch only at a corner point leave a gap. These
 structures are judged at the top level and one level below, and one deeper than that fails.
