@@ -3,10 +3,10 @@ namespace eval rings {
     variable max_distance 5.0
     variable kit ihp-sg13g2
 
-    variable primitives {pair_interdigitated pair_centroid mirror_cascode mirror_simple switched_cap}
+    variable primitives {pair_interdigitated pair_centroid mirror_cascode mirror_simple switched_cap cmos_switch}
 
     # structures that carry the property but need no guard ring
-    variable ringless {res_array cap_group spiral_octagon}
+    variable ringless {res_array cap_group spiral_octagon mim_bypass}
 
     # structures judged by their ring of dummy units instead
     variable dummy_ringed {cap_array}

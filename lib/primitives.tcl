@@ -10,7 +10,7 @@ namespace eval primitives {
                       wmin 0.15 lmin 0.13 gate pfet diff {pdiff pdc} tap n}
     }
 
-    namespace export pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple res_array cap_array switched_cap spiral_octagon
+    namespace export pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple res_array cap_array switched_cap spiral_octagon cmos_switch mim_bypass
 }
 
 source [file join $primitives::here common.tcl]
@@ -21,5 +21,6 @@ source [file join $primitives::here resistors.tcl]
 source [file join $primitives::here caps.tcl]
 source [file join $primitives::here switched.tcl]
 source [file join $primitives::here spiral.tcl]
+source [file join $primitives::here switch.tcl]
 
 package provide primitives 0.1
