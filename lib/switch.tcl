@@ -3,7 +3,7 @@ namespace eval primitives {
     variable well_gap 0.6
 
     # largest plate of one MiM device (MIM.g)
-    variable mim_area_max 5625.0
+    variable mim_area_max 5625
 }
 
 proc primitives::switch_options {caller arguments} {
@@ -22,6 +22,7 @@ proc primitives::switch_options {caller arguments} {
     foreach name {wn wp} info [list $nmos $pmos] {
         set value [set $name]
         require_number $caller $name $value [dict get $info wmin]
+        require_grid $caller $name $value
         # the generator centres the finger on the origin
         if {![on_grid [expr {$value / 2.0}]]} {
             error "$caller: $name = $value must be a multiple of 0.01 um"
@@ -216,6 +217,7 @@ proc primitives::mim_bypass {name args} {
     foreach parameter {w l} {
         set value [set $parameter]
         require_number $caller $parameter $value [dict get $kit ${parameter}min]
+        require_grid $caller $parameter $value
         if {![on_grid [expr {$value / 2.0}]]} {
             error "$caller: $parameter = $value must be a multiple of 0.01 um"
         }

@@ -131,7 +131,7 @@ proc pin_verdict {cell} {
 
 set drawn {pair_interdigitated_test 1 pair_centroid_test 1 pair_body_test 1 guard_ring_test 1 mirror_cascode_test 1
            mirror_cascode_pmos_test 1 mirror_simple_test 1 res_array_test 1 cap_array_test 1 switched_cap_test 0
-           spiral_test 1 via_test 0}
+           spiral_test 1 via_test 0 cmos_switch_test 0}
 
 # boxes cover every layer as written to GDS
 set number 0
@@ -141,7 +141,7 @@ foreach {cell whole} $drawn {
 }
 foreach cell {alone_ring_p alone_ring_n alone_via alone_via_top origin_pair_interdigitated origin_pair_centroid
               origin_mirror_cascode origin_mirror_simple origin_cap_array origin_switched_cap origin_cap_group
-              origin_res_array origin_spiral_octagon} {
+              origin_res_array origin_spiral_octagon origin_cmos_switch origin_mim_bypass} {
     incr number
     test geometry-1.$number "$cell alone returns its GDS extent" -body {
         if {![dict exists $alone $cell] || ![dict exists $extents $cell]} {
@@ -154,7 +154,7 @@ foreach cell {alone_ring_p alone_ring_n alone_via alone_via_top origin_pair_inte
 # origin is the lower left corner of the box
 set number 0
 foreach name {pair_interdigitated pair_centroid mirror_cascode mirror_simple cap_array switched_cap cap_group res_array
-              spiral_octagon} {
+              spiral_octagon cmos_switch mim_bypass} {
     incr number
     test geometry-2.$number "$name puts the lower left corner of its box on -origin" -body [list verdict origin_$name] -result ok
 }
@@ -162,7 +162,7 @@ foreach name {pair_interdigitated pair_centroid mirror_cascode mirror_simple cap
 # off-grid values stop every proc
 set number 0
 foreach name {pair_interdigitated pair_centroid mirror_cascode mirror_simple cap_array switched_cap cap_group res_array
-              spiral_octagon guard_ring via} {
+              spiral_octagon guard_ring via cmos_switch mim_bypass} {
     incr number
     test geometry-3.$number "$name names an off-grid value and the grid" -body {
         lindex [split [verdict grid_$name] :] 0

@@ -7,7 +7,7 @@ package require primitives
 set depth 0
 set calls {}
 foreach name {pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple cap_array switched_cap cap_group res_array
-              spiral_octagon via} {
+              spiral_octagon via cmos_switch mim_bypass} {
     rename primitives::$name primitives::${name}_drawn
     proc primitives::$name {args} [string map [list NAME $name] {
         incr ::depth
@@ -97,6 +97,8 @@ set placed {
     cap_group           {primitives::cap_group xgroup -w 2 -l 2 -origin {3.5 -2.25}}
     res_array           {primitives::res_array xres -w 1 -l 4 -ratios {2 2} -origin {3.5 -2.25}}
     spiral_octagon      {primitives::spiral_octagon xind -turns 1 -width 4 -spacing 2.1 -inner 60 -clearance 5 -origin {3.5 -2.25}}
+    cmos_switch         {primitives::cmos_switch xsw -form buffer -nets {A Y HI LO VDD VSS} -origin {3.5 -2.25}}
+    mim_bypass          {primitives::mim_bypass xcap -w 36 -l 36 -origin {3.5 -2.25}}
 }
 foreach {name command} $placed {
     set cell origin_$name
@@ -143,6 +145,8 @@ set grid {
     spiral_octagon      origin {primitives::spiral_octagon xind -origin {0.001 0}}
     guard_ring          box    {primitives::guard_ring {0.001 0 4 4}}
     via                 x      {primitives::via metal1 metal2 0.001 0}
+    cmos_switch         origin {primitives::cmos_switch xsw -origin {0.001 0}}
+    mim_bypass          origin {primitives::mim_bypass xcap -origin {0 0.001}}
 }
 foreach {name parameter command} $grid {
     set value [lindex $command end-[expr {$name eq "via" ? 1 : 0}]]
