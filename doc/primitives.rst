@@ -411,6 +411,131 @@ plate on the metal5 tab below the column, and it also returns these as ``strip``
 The dict also holds ``boxes``: ``gate`` and ``source`` as above, ``body`` and ``bias`` the outer edges of the two
 rings.
 
+CMOS switch
+-----------
+
+``cmos_switch NAME ?options?`` draws a static CMOS switch of the kind that drives the LNA's steering gates and code
+lines, one sg13_lv_pmos and one sg13_lv_nmos finger for each inverter. The PMOS row stands in an n-well inside its n+
+ring and the NMOS row below it inside a p+ ring. Gates, sources and drains are strapped on Metal2 to Metal3 trunks
+right of the rings, as in the pairs.
+
+The form ``inverter`` is the schematic's ``lna_inv``. Its PMOS source is the high net and its NMOS source the low net,
+and either may differ from the well or the body. The LNA's mode-line inverters hold the PMOS source on the bias VCAS
+while the n-well stays on VDD. The form ``buffer`` is ``lna_buf``, two inverters on the same rails, drawn as one
+two-finger strip in each row with the source contact shared in the middle. The middle node runs on a Metal3 trunk
+left of the rings and has no pin.
+
+A switch holds no matched pair, so it needs only its well and substrate ties. These are drawn as closed rings all the
+same, which costs little around two fingers, and the ring check judges the switch as it judges a pair. LVS accepts a
+well or a substrate tied anywhere on its net, for example through a neighbour's well, while the check requires a tie
+of the right type around the switch's own devices, which is what holds latch-up off next to the LNA's RF devices.
+
+.. code-block:: tcl
+
+   primitives::cmos_switch xi1a -nets {BYP1 S1A VCAS VSS VDD VSS}
+   primitives::cmos_switch xbc0 -form buffer -nets {CEX0 B0 VDD VSS VDD VSS}
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - option
+     - default
+     - meaning
+   * - ``-form``
+     - inverter
+     - inverter or buffer
+   * - ``-wn``, ``-wp``
+     - 1, 2
+     - width of each NMOS and PMOS finger in um, a multiple of 0.01, at least 0.96 so that two Metal2 straps fit
+       across it
+   * - ``-l``
+     - 0.13
+     - gate length in um, at least 0.13
+   * - ``-ring_spacing``
+     - 0.5
+     - gap in um between the devices and their rings, at least 0.3
+   * - ``-nets``
+     - {A Y HI LO VDD VSS}
+     - input, output, high (PMOS source), low (NMOS source), well (n+ ring), body (p+ ring). They must be distinct,
+       except that the high net may be the well and the low net the body.
+   * - ``-origin``
+     - {0 0}
+     - lower left corner of the box in the parent, um
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - input, output, high, low
+     - metal3
+     - the net's trunk, 0.3 um wide, right of the rings at 0.6 um pitch
+   * - well
+     - metal1
+     - the top side of the n+ ring, 0.36 um high. A well on the high net has no pin of its own.
+   * - body
+     - metal1
+     - the lower side of the p+ ring, 0.36 um high. A body on the low net has no pin of its own.
+
+A high net on the well, or a low net on the body, is tied to its ring with a via1 where its strap crosses the
+ring's right side, and pinned on the trunk only, as in the pairs. The parameter cases and the drawn cases of this
+proc and of ``mim_bypass`` are in ``tests/magic/cmos_switch.tcl``, run by ``tests/switch_layout.test``.
+
+MIM bypass
+----------
+
+``mim_bypass NAME ?options?`` draws one cap_cmim from a line to its far net, normally VSS, for the bypasses on the
+LNA's gate and bias lines. The bottom plate is on the far net, so that its capacitance to the substrate sits on
+ground and not on the line. The top plate is pinned on a TopMetal1 strip over the plate and the bottom plate on a
+Metal5 tab below it, both returned also as ``strip`` and ``tab``, as for ``cap_group``.
+
+``cap_group -units 1`` draws a single plate with a pin on each side as well, but it keeps to the limits of the kit's
+generator, 30 um on a side. That covers the 26 um code-line bypasses (XCB0 to XCB2, XCE0 to XCE2) and the 30 um ones
+(XCX1, XCX3), not the 34 to 42 um bypasses on the steering and cascode gates (XCS1A, XCS1D, XCS2A, XCS2D, XCVC).
+``mim_bypass`` calls the same generator for any plate up to the 5625 um² of one MiM device (MIM.g), which the kit's
+deck accepts. With the model's 1.5 fF/um² and 0.04 fF/um of edge, 26 x 26 um gives 1.018 pF and 42 x 42 um 2.653 pF.
+
+.. code-block:: tcl
+
+   primitives::mim_bypass xcs1a -w 42 -l 42 -nets {S1A VSS}
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - option
+     - default
+     - meaning
+   * - ``-w``, ``-l``
+     - 26, 26
+     - plate in um, at least 2, a multiple of 0.01, with w times l at most 5625 um²
+   * - ``-nets``
+     - {LINE VSS}
+     - the line (top plate) and the far net (bottom plate), distinct
+   * - ``-origin``
+     - {0 0}
+     - lower left corner of the box in the parent, um
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - pin
+     - layer
+     - rectangle
+   * - line
+     - metal6
+     - the TopMetal1 strip over the plate, 3 um wide, the full height of the Metal5 plate
+   * - far net
+     - metal5
+     - the tab below the plate, 2 um high and as wide as the plate
+
+A wire to the strip should leave it at an end, because TopMetal1 over the rest of the plate breaks the TopMetal1 space
+to MIM (MIM.e). ``cmos_switch_test`` shows both procs together.
+
 Spiral
 ------
 
@@ -582,6 +707,10 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
    * - via_test
      - the 15 via stacks between every two metals from Metal1 to TopMetal1, each on its own net with a pin on its
        lowest and highest metal, beside one 2 x 2 um cap_cmim unit
+   * - cmos_switch_test
+     - mode-line inverter (PMOS 2/0.13 um with its source on VCAS and its n-well on VDD, NMOS 1/0.13 um on VSS) and a
+       code buffer of two such inverters on VDD, as in the LNA, with a 42 x 42 um bypass (2.65 pF) from the
+       inverter's output and a 26 x 26 um one (1.02 pF) from the buffer's output to VSS
 
 The figures below come from ``signoff run signoff/primitives.toml`` on commit b6e185d, which ended SIGNOFF PASS with
 drc, lvs and pex passed for all twelve cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
@@ -630,6 +759,12 @@ that pex extracted on the drawn interconnect.
    * - via_test
      - 2052
      - 9.09
+   * - cmos_switch_test
+     - 4538
+     - 38.45
+
+The row of ``cmos_switch_test`` comes from the same command on commit 8b2774f, which ended SIGNOFF PASS with drc, lvs
+and pex passed for all thirteen cells.
 
 Pair offset
 -----------
@@ -955,14 +1090,14 @@ Ring check
 ----------
 
 ``tclsh checks/rings.tcl LAYOUT.mag ...`` loads each layout in Magic and finds the structures by their ``primitive``
-property. It fails, naming the cell and the instance, unless the gates of each pair, mirror or switched-capacitor
-bit are enclosed by a closed tap ring of the right type (p+ for NMOS, n+ inside n-well for PMOS) with its inner edge
+property. It fails, naming the cell and the instance, unless the gates of each pair, mirror, switched-capacitor
+bit or CMOS switch are enclosed by a closed tap ring of the right type (p+ for NMOS, n+ inside n-well for PMOS) with its inner edge
 no farther than 5 um from the gates (``-max_distance``). Taps that touch only at a corner point leave a gap. These
 structures are judged at the top level and one level below, and one deeper than that fails.
 
 A capacitor array, at any depth, fails unless every grid position around its active units holds a dummy and no
 active unit sits on the outer row or column. Dummies and active units are told apart from a Magic extraction of the
-array, where a dummy has both terminals on one net. Resistor arrays, fixed cap groups and spirals need no ring and
+array, where a dummy has both terminals on one net. Resistor arrays, fixed cap groups, MIM bypasses and spirals need no ring and
 are reported as such. An array of structures, a missing, empty or garbled file, and a Magic run that ends early all
 fail. A tap drawn with 45-degree pieces fails too, because the check reads rectangles only.
 
