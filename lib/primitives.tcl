@@ -10,7 +10,7 @@ namespace eval primitives {
                       wmin 0.15 lmin 0.13 gate pfet diff {pdiff pdc} tap n}
     }
 
-    namespace export pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple res_array cap_array switched_cap spiral_octagon mos_array steering_array
+    namespace export pair_interdigitated pair_centroid guard_ring mirror_cascode mirror_simple res_array cap_array switched_cap spiral_octagon mos_array steering_array cmos_switch mim_bypass
 }
 
 source [file join $primitives::here common.tcl]
@@ -23,5 +23,6 @@ source [file join $primitives::here switched.tcl]
 source [file join $primitives::here spiral.tcl]
 source [file join $primitives::here mos_array.tcl]
 source [file join $primitives::here steering.tcl]
+source [file join $primitives::here switch.tcl]
 
 package provide primitives 0.1
