@@ -896,8 +896,8 @@ Each test cell has a layout script ``cells/NAME.tcl`` and a hand-written schemat
      - NMOS device of the M1 kind, 44.4/0.13 um in 10 fingers of 4.44 um, one dummy at each end, p+ ring, and beside
        it a PMOS device of 8/0.13 um in 4 fingers with its source on its n-well (VDD)
 
-The figures below come from ``signoff run signoff/primitives.toml`` on commit 6e038eb, which ended SIGNOFF PASS with
-drc, lvs and pex passed for all thirteen cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
+The figures below come from ``signoff run signoff/primitives.toml`` on commit 9895ccd, which ended SIGNOFF PASS with
+drc, lvs and pex passed for all fifteen cells. Area is sign-off's figure CELL.area_um2, and wiring is the capacitance
 that pex extracted on the drawn interconnect.
 
 .. list-table::
@@ -908,55 +908,50 @@ that pex extracted on the drawn interconnect.
      - area (um²)
      - wiring (fF)
    * - pair_interdigitated_test
-     - 140.36
+     - 140.4
      - 39.59
    * - pair_centroid_test
-     - 149.59
+     - 149.6
      - 46.06
    * - pair_body_test
-     - 295.85
+     - 295.8
      - 58.93
    * - guard_ring_test
      - 111.3
      - 15.39
    * - mirror_cascode_test
-     - 1733.5
+     - 1734
      - 274.4
    * - mirror_cascode_pmos_test
      - 172
-     - 36
+     - 36.02
    * - mirror_simple_test
      - 413
-     - 63
-   * - res_array_test
-     - 1025.5
-     - 117.6
-   * - cap_array_test
-     - 1799
-     - 77.4
-   * - switched_cap_test
-     - 4669
-     - 165.1
+     - 63.03
+   * - mos_array_test
+     - 137.7
+     - 23.69
+   * - steering_array_test
+     - 147.8
+     - 33.57
    * - cmos_switch_test
      - 4538
      - 38.45
-
-The row of ``cmos_switch_test`` comes from the same command on commit 8b2774f, which ended SIGNOFF PASS with drc, lvs
-and pex passed for all thirteen cells.
+   * - res_array_test
+     - 1025
+     - 119.3
+   * - cap_array_test
+     - 1799
+     - 77.38
+   * - switched_cap_test
+     - 4669
+     - 165.1
    * - spiral_test
-     - 143400
+     - 143396
      - 332.4
-   * - steering_array_test
-     - 147.75
-     - 33.57
-
-The row of ``steering_array_test`` comes from the same command on commit 3912bb0, which also ended SIGNOFF PASS.
    * - via_test
      - 2052
      - 9.09
-   * - mos_array_test
-     - 137.74
-     - 23.69
 
 Pair offset
 -----------
