@@ -98,6 +98,17 @@ proc primitives::finger_width {caller info w fingers} {
     return $finger
 }
 
+# a finger wide enough for straps metal2 straps across it
+proc primitives::require_straps {caller w fingers finger straps} {
+    variable strap_width
+    variable strap_space
+    set needed [expr {$straps * $strap_width + ($straps - 1) * $strap_space + 0.14}]
+    if {$finger < $needed - 1e-9} {
+        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for $straps metal2 straps\
+            ([format %.4g $needed] um); use fewer fingers"
+    }
+}
+
 proc primitives::device_info {caller device} {
     variable devices
     if {![dict exists $devices $device]} {

@@ -61,19 +61,8 @@ proc primitives::mirror_options {caller form arguments} {
     set finger [finger_width $caller $info $w $fingers]
 
     # the cascode row holds a source and a drain strap for every branch, a simple row the source and every drain
-    variable strap_width
-    variable strap_space
-    if {$form eq "cascode"} {
-        set straps [expr {2 * [llength $ratios]}]
-        set row "the cascode row"
-    } else {
-        set straps [expr {1 + [llength $ratios]}]
-        set row "the row"
-    }
-    set needed [expr {$straps * $strap_width + ($straps - 1) * $strap_space + 0.14}]
-    if {$finger < $needed - 1e-9} {
-        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for the $straps metal2 straps of $row ([format %.4g $needed] um); use fewer fingers"
-    }
+    set straps [expr {$form eq "cascode" ? 2 * [llength $ratios] : 1 + [llength $ratios]}]
+    require_straps $caller $w $fingers $finger $straps
     dict set o finger [snap $finger]
     dict set o info $info
     dict set o groups $groups

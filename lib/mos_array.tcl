@@ -27,12 +27,7 @@ proc primitives::mos_array_options {caller arguments} {
     }
 
     # a source and a drain strap on metal2 across every finger
-    variable strap_width
-    variable strap_space
-    set needed [expr {2 * $strap_width + $strap_space + 0.14}]
-    if {$finger < $needed - 1e-9} {
-        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for the two metal2 straps ($needed um); use fewer fingers"
-    }
+    require_straps $caller $w $fingers $finger 2
     dict set o finger [snap $finger]
     dict set o info $info
     return $o
@@ -46,26 +41,8 @@ proc primitives::mos_array_row {info w l fingers dummies gate contacts straps} {
     variable bar_height
 
     set n [expr {$fingers + 2 * $dummies}]
-    set parameters [dict merge [[dict get $info defaults]] [list w $w l $l nf $n m 1 guard 0 gate_ring 0 \
-        conn_gates 0 topc 1 botc 1 doports 0 full_metal 1 viasrc 0 viadrn 0 viagate 0]]
-    [dict get $info draw] $parameters
-
-    # measure what the generator drew
-    set reach [expr {$n * ($l + 1.0) + 5.0}]
-    set search [list -$reach [expr {-$w / 2.0 - 0.9}] $reach [expr {$w / 2.0 + 0.9}]]
-    lassign [find [dict get $info gate] $search] gx1 - gx2 -
-    lassign [find [dict get $info diff] $search] dx1 dbot dx2 dtop
-    set pitch [expr {$n > 1 ? ($gx2 - $gx1 - $l) / ($n - 1) : $l + 0.38}]
-    set centres {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend centres [expr {$gx1 + $l / 2.0 + $i * $pitch}]
-    }
-    set columns [list [expr {[lindex $centres 0] - $pitch / 2.0}]]
-    foreach centre $centres {
-        lappend columns [expr {$centre + $pitch / 2.0}]
-    }
-    set ctop [expr {$dtop - 0.07}]
-    set cbot [expr {$dbot + 0.07}]
+    set strip [mos_strip $info $w $l $n]
+    dict with strip {}
 
     # gate pads at both ends of every active finger, a dummy keeps its top one
     set tops {}

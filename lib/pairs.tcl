@@ -5,15 +5,9 @@ namespace eval primitives {
     variable trunk_pitch 0.6
 }
 
-# One diffusion strip from the kit generator. gates is a list of {net side}
-# (side top or bottom, net dummy for a dummy finger), contacts the net of each
-# of the n+1 contact columns, straps the order of the source/drain straps.
-proc primitives::mos_row {info w l gates contacts straps} {
-    variable strap_width
-    variable strap_space
-    variable bar_height
-
-    set n [llength $gates]
+# One strip of n fingers from the kit generator at the origin, and where it
+# put its gates, diffusion and contact columns
+proc primitives::mos_strip {info w l n} {
     set parameters [dict merge [[dict get $info defaults]] [list w $w l $l nf $n m 1 guard 0 gate_ring 0 \
         conn_gates 0 topc 1 botc 1 doports 0 full_metal 1 viasrc 0 viadrn 0 viagate 0]]
     [dict get $info draw] $parameters
@@ -32,8 +26,21 @@ proc primitives::mos_row {info w l gates contacts straps} {
     foreach centre $centres {
         lappend columns [expr {$centre + $pitch / 2.0}]
     }
-    set ctop [expr {$dtop - 0.07}]
-    set cbot [expr {$dbot + 0.07}]
+    return [dict create search $search gx1 $gx1 dx1 $dx1 dx2 $dx2 dbot $dbot dtop $dtop pitch $pitch \
+        centres $centres columns $columns ctop [expr {$dtop - 0.07}] cbot [expr {$dbot + 0.07}]]
+}
+
+# One diffusion strip from the kit generator. gates is a list of {net side}
+# (side top or bottom, net dummy for a dummy finger), contacts the net of each
+# of the n+1 contact columns, straps the order of the source/drain straps.
+proc primitives::mos_row {info w l gates contacts straps} {
+    variable strap_width
+    variable strap_space
+    variable bar_height
+
+    set n [llength $gates]
+    set strip [mos_strip $info $w $l $n]
+    dict with strip {}
 
     # keep one gate contact per finger
     set pads {}
@@ -183,13 +190,8 @@ proc primitives::pair_options {caller arguments} {
 
     set finger [finger_width $caller $info $w $fingers]
 
-    # three straps of 0.3 um at 0.52 um pitch, inside the contact column
-    variable strap_width
-    variable strap_space
-    set needed [expr {3 * $strap_width + 2 * $strap_space + 0.14}]
-    if {$finger < $needed - 1e-9} {
-        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for the three metal2 straps ($needed um); use fewer fingers"
-    }
+    # three straps, inside the contact column
+    require_straps $caller $w $fingers $finger 3
     dict set o finger [snap $finger]
     dict set o info $info
     return $o

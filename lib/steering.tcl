@@ -49,12 +49,7 @@ proc primitives::steering_options {caller arguments} {
     set finger [finger_width $caller $info $w $fingers]
 
     # straps of the source, the load and the dump across every finger
-    variable strap_width
-    variable strap_space
-    set needed [expr {3 * $strap_width + 2 * $strap_space + 0.14}]
-    if {$finger < $needed - 1e-9} {
-        error "$caller: w = $w over $fingers fingers gives [format %.4g $finger] um, too narrow for the three metal2 straps ($needed um); use fewer fingers"
-    }
+    require_straps $caller $w $fingers $finger 3
     dict set o finger [snap $finger]
     dict set o info $info
     return $o
