@@ -74,3 +74,27 @@ proc tally {entries} {
     }
     return [lsort -stride 2 [dict get $counts]]
 }
+
+# Each drawn case: its command, its pins and its devices as {entry count ...}, judged by
+# Magic's own rules and by the flat extraction of the cell named after the case.
+proc run_drawn_cases {cases} {
+    foreach {name command pins expected} $cases {
+        load $name -silent
+        if {[catch $command result]} {
+            puts "case $name: fail: $result"
+            continue
+        }
+        set errors [drc_errors]
+        set found [tally [devices $name]]
+        set labelled [lsort [dict keys [dict get $result pins]]]
+        if {![string is integer -strict $errors] || $errors != 0} {
+            puts "case $name: fail: $errors drc errors"
+        } elseif {$labelled ne $pins} {
+            puts "case $name: fail: pins $labelled"
+        } elseif {$found ne [lsort -stride 2 $expected]} {
+            puts "case $name: fail: devices $found"
+        } else {
+            puts "case $name: ok"
+        }
+    }
+}

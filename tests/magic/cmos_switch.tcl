@@ -47,24 +47,8 @@ set drawn {
         {S VSS}
         {{cap_cmim S VSS} 1}
 }
-foreach {name primitive options pins expected} $drawn {
-    load $name -silent
-    if {[catch {primitives::$primitive xdrawn {*}$options} result]} {
-        puts "case $name: fail: $result"
-        continue
-    }
-    set errors [drc_errors]
-    set found [tally [devices $name]]
-    set labelled [lsort [dict keys [dict get $result pins]]]
-    if {![string is integer -strict $errors] || $errors != 0} {
-        puts "case $name: fail: $errors drc errors"
-    } elseif {$labelled ne $pins} {
-        puts "case $name: fail: pins $labelled"
-    } elseif {$found ne [lsort -stride 2 $expected]} {
-        puts "case $name: fail: devices $found"
-    } else {
-        puts "case $name: ok"
-    }
-}
+run_drawn_cases [concat {*}[lmap {name primitive options pins expected} $drawn {
+    list $name [list primitives::$primitive xdrawn {*}$options] $pins $expected
+}]]
 puts "cases done"
 quit -noprompt

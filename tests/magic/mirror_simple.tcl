@@ -47,24 +47,8 @@ set drawn {
         {{sg13_lv_nmos REF REF mid B} 2 {sg13_lv_nmos OUT REF mid B} 8 {sg13_lv_nmos S mid mid B} 10
          {sg13_lv_nmos S S S B} 4 {sg13_lv_nmos B B B B} 4}
 }
-foreach {name primitive options pins expected} $drawn {
-    load $name -silent
-    if {[catch {primitives::$primitive xmirror {*}$options} result]} {
-        puts "case $name: fail: $result"
-        continue
-    }
-    set errors [drc_errors]
-    set found [tally [devices $name]]
-    set labelled [lsort [dict keys [dict get $result pins]]]
-    if {![string is integer -strict $errors] || $errors != 0} {
-        puts "case $name: fail: $errors drc errors"
-    } elseif {$labelled ne $pins} {
-        puts "case $name: fail: pins $labelled"
-    } elseif {$found ne [lsort -stride 2 $expected]} {
-        puts "case $name: fail: devices $found"
-    } else {
-        puts "case $name: ok"
-    }
-}
+run_drawn_cases [concat {*}[lmap {name primitive options pins expected} $drawn {
+    list $name [list primitives::$primitive xmirror {*}$options] $pins $expected
+}]]
 puts "cases done"
 quit -noprompt

@@ -52,25 +52,9 @@ set drawn {
          {sg13_lv_nmos D GDB VSS VSS} 2 {sg13_lv_nmos L GLC VSS VSS} 4 {sg13_lv_nmos D GDC VSS VSS} 4
          {sg13_lv_nmos VSS VSS VSS VSS} 2}
 }
-foreach {name options pins expected} $drawn {
-    load $name -silent
-    if {[catch {primitives::steering_array xsteer {*}$options} result]} {
-        puts "case $name: fail: $result"
-        continue
-    }
-    set errors [drc_errors]
-    set found [tally [devices $name]]
-    set labelled [lsort [dict keys [dict get $result pins]]]
-    if {![string is integer -strict $errors] || $errors != 0} {
-        puts "case $name: fail: $errors drc errors"
-    } elseif {$labelled ne $pins} {
-        puts "case $name: fail: pins $labelled"
-    } elseif {$found ne [lsort -stride 2 $expected]} {
-        puts "case $name: fail: devices $found"
-    } else {
-        puts "case $name: ok"
-    }
-}
+run_drawn_cases [concat {*}[lmap {name options pins expected} $drawn {
+    list $name [list primitives::steering_array xsteer {*}$options] $pins $expected
+}]]
 
 # the test cell's array with and without its ring taps, for the ring check
 foreach {name erased} {ring_kept 0 ring_erased 1} {
