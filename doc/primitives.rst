@@ -188,7 +188,11 @@ gates to a pin that an external bias feeds (wide-swing form).
    * - ``-ratios``
      - {1 4}
      - unit counts, reference first, then each output (for example {1 1 2}). Each branch needs an even number of
-       fingers, and at most one branch may have an odd number of finger pairs.
+       fingers. A branch with an odd number of finger pairs puts its odd pair in the middle of the row; several such
+       pairs stand there side by side in branch order, so with k of them the outer ones sit (k - 1) / 2 pairs from
+       the centre, and a branch of P pairs has its centroid that distance over P off the middle. The LNA's pmos
+       bias array {4 4 7 1} in units of two fingers has two: the 7-unit branch 0.07 pair off and the one-unit
+       branch 0.5 pair off.
    * - ``-bias``
      - self
      - self or external, as above
@@ -270,8 +274,9 @@ NMOS device gets a p+ ring, a PMOS device an n+ ring in its n-well.
      - gap in um between the strip and the inner edge of the guard ring, at least 0.3
    * - ``-nets``
      - {D G S B}
-     - drain, gate, source, body (ring). They must be distinct, except that the source may be the body, which is
-       then tied to the ring as in the pairs.
+     - drain, gate, source, body (ring). They must be distinct, except that the gate may be the drain (a diode,
+       as the LNA's cascode-gate stack XNC1 and XNC2, whose gate bars then join the drain on its trunk) and the
+       source may be the body, which is then tied to the ring as in the pairs.
    * - ``-origin``
      - {0 0}
      - lower left corner of the box in the parent, um
@@ -338,6 +343,13 @@ of the mirrors, so that both sides of every group have their centroid at the mid
 number of finger pairs puts its last pair at the middle, load left of dump, half a pair from the centroid. Dummy
 fingers close both ends of the row with every terminal on the source, and the array sits in a guard ring.
 
+One group may have sides of an odd finger count (units of 3 fingers in a group of one unit, for example). Its lone
+load finger then sits at the left end of the row and its lone dump finger at the right end, each with its drain as
+the outer contact, so the dummies beyond it have every terminal on that drain. These two fingers are a row's length
+away from the centroid: in a group of 3 fingers a side, the side's centroid moves a third of the half row towards its
+end. A group of one fixed unit, held on or held off in every mode, carries no share that a mode switches, so this
+is where the lone fingers belong.
+
 Load gates are contacted above the row and dump gates below it. Each gate net runs on a metal3 track of its own,
 the first group's next to the row, and joins its trunk right of the ring on metal2. A gate may be the body net (a
 dump gate held off on VSS, as in the LNA's fixed group), and is then strapped to the ring's right side. The source
@@ -361,7 +373,7 @@ may be the body net, as for the mirrors.
      - gate length in um, at least 0.13, on the 0.005 um grid
    * - ``-fingers``
      - 2
-     - fingers of one device of a unit. Units times fingers must be even in every group.
+     - fingers of one device of a unit. Units times fingers may be odd in one group only.
    * - ``-groups``
      - {2 4}
      - unit count of each group, the always-on group first by custom (for example {1 14})
@@ -401,8 +413,15 @@ The LNA's stage-2 cascode is drawn by
    primitives::steering_array xcas2 -w 10 -l 0.13 -fingers 2 -groups {9 11} \
        -nets {D3 D2 VDD VCAS VSS S2A S2D VSS}
 
-The stage-1 cascode of ``lna/lna.spice`` (units of 3 fingers, a fixed group of one unit) has a side of 3 fingers,
-which the proc refuses. The parameter cases and the drawn cases are in ``tests/magic/steering.tcl``.
+and its stage-1 cascode, units of 3 fingers with a fixed group of one unit whose lone fingers go to the row ends, by
+
+.. code-block:: tcl
+
+   primitives::steering_array xcas1 -w 13.32 -l 0.13 -fingers 3 -groups {1 14} \
+       -nets {D0 D1 VDD VCAS VSS S1A S1D VSS}
+
+Both arrays are drawn, checked by Magic's rules and extracted as cases in ``tests/magic/steering.tcl``
+(``drawn_steering_lna_stage1`` and ``drawn_steering_lna_stage2``, with the parameter cases).
 
 Resistor array
 --------------
@@ -561,7 +580,10 @@ plate on the metal5 tab below the column, and it also returns these as ``strip``
      - gap in um between the devices and their rings
    * - ``-nets``
      - {G S CTRL B VB}
-     - gate side, source side, control, body of the switch, bias of the pull-up
+     - gate side, source side, control, body of the switch, bias of the pull-up. They must be distinct, except
+       that the source side may be the body, as in the LNA's load array whose switches go to VSS. The source
+       trunk then runs on metal3 over the lower left corner of the p+ ring and down to its metal1, and the net is
+       pinned on the source trunk only.
    * - ``-origin``
      - {0 0}
      - lower left corner of the box in the parent, um
@@ -841,6 +863,25 @@ to the left on its lowest metal and of 3 um to the right on its highest, each wi
 of an analog cell needs a device in the schematic, so a 2 x 2 um cap_cmim unit (``cap_group``) sits apart on pins
 CT and CB. In sign-off its lvs matches the one device and 17 ports, and its figures are in the table of test
 cells.
+
+The LNA core's parts
+--------------------
+
+``lna/lna_parts.tcl`` lists every structure of ``lna_core`` in ``lna/lna.spice`` as the call that draws it: 49 parts,
+from the two bias mirrors, M1, M3, their replicas and the two steering arrays to the Cex and load bits, the mode
+inverters, the code buffers, the bypass and coupling capacitors and the three rppd resistors. ``tests/lna_parts.test``
+checks that the parts name every device of ``lna_core`` once (a device inside ``lna_cex`` or ``lna_cload`` by its
+path, as ``XCEX.XS11``), then draws each part alone in one Magic run (``tests/magic/lna_parts.tcl``) and compares its
+flat extraction with the schematic's devices of the part: model, nets, finger width, length and finger count, with
+the shorted dummies left out and a net inside a subcircuit written ``mid``. Every part is clean in Magic's rules. The
+test does not run LVS on a part, and it does not judge the wiring between parts, which the core's own layout and its
+sign-off cover.
+
+Four of the parts needed the library to grow. The stage-1 cascode's units of 3 fingers put the fixed group's lone
+fingers at the row ends (steering array), the pmos bias array {4 4 7 1} centres two odd branches (mirrors), the
+cascode-gate stack XNC1 and XNC2 are diodes (``mos_array`` with the gate on the drain), and the load array's switches
+have their source on VSS, the body (``switched_cap``). The schematic uses inverters and series nmos switches only, so
+no transmission gate was drawn.
 
 Test cells
 ----------

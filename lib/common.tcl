@@ -119,6 +119,16 @@ proc primitives::device_info {caller device} {
 
 # geometry in microns on the 5 nm grid
 
+# x span of a gate bar: one finger's pad is under the metal1 minimum area,
+# so a bar narrower than 0.32 um is widened about its middle
+proc primitives::bar_span {x1 x2} {
+    if {$x2 - $x1 < 0.32} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        return [list [expr {$middle - 0.16}] [expr {$middle + 0.16}]]
+    }
+    return [list $x1 $x2]
+}
+
 proc primitives::snap {value} {
     variable grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]

@@ -21,17 +21,12 @@ proc primitives::mirror_options {caller form arguments} {
     }
     require_ratios $caller $ratios
     set groups {}
-    set odd 0
     foreach count $ratios {
         set total [expr {$count * $fingers}]
         if {$total % 2} {
             error "$caller: ratios \"$ratios\" at $fingers fingers per unit gives a branch $total fingers; every branch needs an even number, because its fingers share drains in pairs"
         }
         lappend groups [expr {$total / 2}]
-        incr odd [expr {$total / 2 % 2}]
-    }
-    if {$odd > 1} {
-        error "$caller: ratios \"$ratios\" at $fingers fingers per unit leaves $odd branches with an odd number of finger pairs, and a mirror-symmetric row can centre one at most"
     }
 
     if {$bias ni {self external}} {
@@ -70,8 +65,9 @@ proc primitives::mirror_options {caller form arguments} {
 }
 
 # Mirror-symmetric order of finger pairs. Half of each branch's pairs are spread
-# evenly over the left half, the one odd pair sits in the middle, and the right
-# half is the left one reflected.
+# evenly over the left half, the odd pair of each branch that has one sits in the
+# middle in branch order, and the right half is the left one reflected. With k
+# odd branches, the middle ones sit (k - 1) / 2 pairs at most from the centre.
 proc primitives::centroid_sequence {groups} {
     set slots {}
     set centre {}
@@ -82,7 +78,7 @@ proc primitives::centroid_sequence {groups} {
             lappend slots [list [expr {($i + 0.5) / $half}] $branch]
         }
         if {$count % 2} {
-            set centre $branch
+            lappend centre $branch
         }
         incr branch
     }

@@ -5,13 +5,17 @@ proc primitives::mos_array_options {caller arguments} {
     set info [require_mos $caller $o]
     require_grid $caller w $w
 
-    # the source may be the body, every other net stands apart
-    set apart [lrange $nets 0 2]
+    # the gate may be the drain (a diode) and the source may be the body, every other net stands apart
+    set apart [lrange $nets 0 0]
+    if {[lindex $nets 1] ne [lindex $nets 0]} {
+        lappend apart [lindex $nets 1]
+    }
+    lappend apart [lindex $nets 2]
     if {[lindex $nets 3] ne [lindex $nets 2]} {
         lappend apart [lindex $nets 3]
     }
     if {[llength $nets] != 4 || [llength [lsort -unique $apart]] != [llength $apart]} {
-        error "$caller: nets must be four names {drain gate source body}, distinct except that the source may be the body, got \"$nets\""
+        error "$caller: nets must be four names {drain gate source body}, distinct except that the gate may be the drain and the source may be the body, got \"$nets\""
     }
     foreach net $nets {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
@@ -72,12 +76,7 @@ proc primitives::mos_array_row {info w l fingers dummies gate contacts straps} {
         lassign $bar y1 y2
         set x1 [lindex $pads $first 0]
         set x2 [lindex $pads $last 2]
-        # one finger's bar is under the metal1 minimum area, so widen it
-        if {$x2 - $x1 < 0.32} {
-            set middle [expr {($x1 + $x2) / 2.0}]
-            set x1 [expr {$middle - 0.16}]
-            set x2 [expr {$middle + 0.16}]
-        }
+        lassign [bar_span $x1 $x2] x1 x2
         paint_rect {metal1 metal2} $x1 $y1 $x2 $y2
         for {set i $first} {$i <= $last} {incr i} {
             via via1 [lindex $centres $i] [expr {($y1 + $y2) / 2.0}]
@@ -141,7 +140,12 @@ proc primitives::mos_array {name args} {
     set box [lmap value [dict get $row bbox] {snap $value}]
     set ring [guard_ring $box -type [dict get $info tap] -spacing $ring_spacing -pin 0]
     set x0 [snap [expr {[lindex [dict get $ring bbox] 2] + 0.5}]]
-    set trunks [trunks $wires [list $source $drain $gate] $x0]
+    # a diode's gate bars join the drain on its trunk
+    set order [list $source $drain]
+    if {$gate ne $drain} {
+        lappend order $gate
+    }
+    set trunks [trunks $wires $order $x0]
 
     # source on the body: a via ties the source strap to the ring where it crosses it
     if {$source eq $body} {

@@ -85,6 +85,7 @@ proc primitives::mos_row {info w l gates contacts straps} {
         } else {
             lassign $bottom_bar y1 y2
         }
+        lassign [bar_span $x1 $x2] x1 x2
         paint_rect {metal1 metal2} $x1 $y1 $x2 $y2
         foreach index $indices {
             via via1 [lindex $centres $index] [expr {($y1 + $y2) / 2.0}]

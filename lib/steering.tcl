@@ -11,17 +11,22 @@ proc primitives::steering_options {caller arguments} {
     dict with o {}
     set info [require_mos $caller $o]
 
-    # unit counts, each side of a group in whole finger pairs
+    # unit counts; a side's fingers share drains in pairs, and the one group
+    # whose sides hold an odd count puts its lone fingers at the two row ends
     if {![llength $groups]} {
         error "$caller: groups must give the unit count of each group, got \"$groups\""
     }
+    set odd {}
     foreach count $groups {
         if {![string is integer -strict $count] || $count < 1} {
             error "$caller: groups must be whole unit counts of 1 or more, got \"$count\" in \"$groups\""
         }
         if {$count * $fingers % 2} {
-            error "$caller: groups \"$groups\" at $fingers fingers per unit gives a side of [expr {$count * $fingers}] fingers; every side needs an even number, because its fingers share drains in pairs"
+            lappend odd $count
         }
+    }
+    if {[llength $odd] > 1} {
+        error "$caller: groups \"$groups\" at $fingers fingers per unit gives sides of an odd finger count in [llength $odd] groups; only one group's lone load and dump fingers fit, at the two ends of the row"
     }
 
     # source, load, dump, two gates a group, body
@@ -58,6 +63,7 @@ proc primitives::steering_options {caller arguments} {
 # Order of finger pairs along the row, as branch numbers (2g the load side and
 # 2g+1 the dump side of group g). A group with an odd number of pairs on each
 # side puts its last load and dump pairs next to each other at the middle.
+# The lone finger of a side with an odd finger count is left out here.
 proc primitives::steering_sequence {groups fingers} {
     set counts {}
     set middle_load {}
@@ -91,18 +97,45 @@ proc primitives::steering_array {name args} {
     set body [lindex $nets end]
     set sequence [steering_sequence $groups $fingers]
 
+    # Slots along the row, each {branch fingers}: a lone load finger at the
+    # left end and a lone dump finger at the right end for the group of odd
+    # sides, the finger pairs between them. A lone finger's drain is the outer
+    # contact, so the dummies beyond it are shorted on that drain.
+    set lone -1
+    set group 0
+    foreach units $groups {
+        if {$units * $fingers % 2} {
+            set lone $group
+        }
+        incr group
+    }
+    set slots [lmap branch $sequence {list $branch 2}]
+    if {$lone >= 0} {
+        set slots [list [list [expr {2 * $lone}] 1] {*}$slots [list [expr {2 * $lone + 1}] 1]]
+        set contacts [lrepeat [expr {$dummies + 1}] [lindex $sides 0]]
+    } else {
+        set contacts [lrepeat [expr {$dummies + 1}] $source]
+    }
+
     # load gates are contacted above the row, dump gates below
-    set contacts [lrepeat [expr {$dummies + 1}] $source]
     set gate_list [lrepeat $dummies {dummy top}]
-    set pair 0
-    foreach branch $sequence {
+    set slot 0
+    foreach entry $slots {
+        lassign $entry branch count
         set side [expr {$branch % 2 ? "bottom" : "top"}]
-        lappend gate_list [list _pair$pair $side] [list _pair$pair $side]
-        lappend contacts [lindex $sides [expr {$branch % 2}]] $source
-        incr pair
+        lappend gate_list {*}[lrepeat $count [list _slot$slot $side]]
+        set drain [lindex $sides [expr {$branch % 2}]]
+        if {$count == 2} {
+            lappend contacts $drain $source
+        } elseif {$slot == 0} {
+            lappend contacts $source
+        } else {
+            lappend contacts $drain
+        }
+        incr slot
     }
     lappend gate_list {*}[lrepeat $dummies {dummy top}]
-    lappend contacts {*}[lrepeat $dummies $source]
+    lappend contacts {*}[lrepeat $dummies [lindex $contacts end]]
 
     lassign [open_child $caller $name] parent child
     set row [mos_row $info $finger $l $gate_list $contacts [list $source {*}$sides]]
@@ -113,7 +146,7 @@ proc primitives::steering_array {name args} {
     set wires {}
     set bars {}
     foreach wire [dict get $row wires] {
-        if {[string match _pair* [lindex $wire 0]]} {
+        if {[string match _slot* [lindex $wire 0]]} {
             dict set bars [lindex $wire 0] [lrange $wire 2 3]
         } else {
             lappend wires $wire
@@ -137,14 +170,21 @@ proc primitives::steering_array {name args} {
         incr index
     }
 
-    # each pair's gate bar up or down to its track
-    set pair 0
-    foreach branch $sequence {
+    # each slot's gate bar up or down to its track, from the drain column
+    # between a pair's fingers or from the middle of a lone finger
+    set slot 0
+    set finger_index $dummies
+    foreach entry $slots {
+        lassign $entry branch count
         set group [expr {$branch / 2}]
         set gate [lindex $gates [expr {2 * $group + $branch % 2}]]
         lassign [dict get $tracks $gate] y1 y2 start
-        lassign [dict get $bars _pair$pair] by1 by2
-        set x [lindex $columns [expr {$dummies + 1 + 2 * $pair}]]
+        lassign [dict get $bars _slot$slot] by1 by2
+        if {$count == 2} {
+            set x [lindex $columns [expr {$finger_index + 1}]]
+        } else {
+            set x [expr {([lindex $columns $finger_index] + [lindex $columns $finger_index+1]) / 2.0}]
+        }
         if {$branch % 2} {
             paint_rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $by2
         } else {
@@ -152,7 +192,8 @@ proc primitives::steering_array {name args} {
         }
         via via2 $x [expr {($y1 + $y2) / 2.0}]
         dict set tracks $gate [list $y1 $y2 [expr {min($start, $x - 0.15)}]]
-        incr pair
+        incr finger_index $count
+        incr slot
     }
 
     # tracks, with a via down to metal2 at their right end

@@ -54,7 +54,15 @@ proc primitives::switched_options {caller arguments} {
     if {$finger < $comb_finger - 1e-9} {
         error "$caller: switch_w = $switch_w over $switch_fingers fingers gives [format %.4g $finger] um, too narrow for the via columns ($comb_finger um); use fewer fingers"
     }
-    net_check $caller $nets {gate_side source_side control body bias}
+    # the source side may be the body (a load bank to VSS), every other net stands apart
+    set apart $nets
+    if {[lindex $nets 1] eq [lindex $nets 3]} {
+        set apart [lreplace $nets 1 1]
+    }
+    if {[llength $nets] != 5 || [llength [lsort -unique $apart]] != [llength $apart]} {
+        error "$caller: nets must be 5 names {gate_side source_side control body bias}, distinct except that the source side may be the body, got \"$nets\""
+    }
+    net_check $caller $apart $apart
     require_origin $caller $origin
 
     dict set o finger [snap $finger]
@@ -285,6 +293,16 @@ proc primitives::switched_cap {name args} {
     paint_rect metal2 $control_x1 $bar_y1 $control_x2 $control_top
     paint_rect metal2 $control_x1 $bar_y1 $bar_x1 $bar_y2
 
+    # a source on the body: metal3 from the trunk over the ring's lower left corner, down to its metal1
+    lassign $rows_box rx1 ry1 rx2 -
+    set width [expr {[lindex $pring_inner 1] - $ry1}]
+    if {$source_net eq $body_net} {
+        set tie_x [expr {$rx1 + $width / 2.0}]
+        set tie_y [expr {$ry1 + $width / 2.0}]
+        paint_rect metal3 $source_x2 [expr {$tie_y - 0.15}] [expr {$tie_x + 0.15}] [expr {$tie_y + 0.15}]
+        via metal1 metal3 $tie_x $tie_y
+    }
+
     set placed [place_child $parent $child $name switched_cap $origin]
     lassign [dict get $placed offset] dx dy
 
@@ -295,9 +313,7 @@ proc primitives::switched_cap {name args} {
                            body $rows_box bias $nring_box] {
         dict set boxes $key [lmap value [shift_box $box $dx $dy] {snap $value}]
     }
-    lassign $rows_box rx1 ry1 rx2 -
     lassign $nring_box nx1 ny1 nx2 -
-    set width [expr {[lindex $pring_inner 1] - $ry1}]
     set places [list \
         $gate_net metal6 [dict get $column strip] [list [expr {($gx1 + $gx2) / 2.0}] [expr {$gy2 - 0.2}]] \
         $source_net metal3 [list $source_x1 $bottom $source_x2 $source_top] \
@@ -308,6 +324,8 @@ proc primitives::switched_cap {name args} {
         $bias_net metal1 [list $nx1 $ny1 $nx2 [expr {$ny1 + $width}]] [list [expr {($nx1 + $nx2) / 2.0}] [expr {$ny1 + 0.18}]]]
     set pins {}
     foreach {net layer rect point} $places {
+        # a body on the source is pinned on the source trunk only
+        if {$net eq $body_net && [dict exists $pins $net]} continue
         lassign $point x y
         dict set pins $net [pin_rect $net $layer [shift_box $rect $dx $dy] [list [expr {$x + $dx}] [expr {$y + $dy}]]]
     }

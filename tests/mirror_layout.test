@@ -35,7 +35,7 @@ proc verdict {name} {
 }
 
 set number 0
-foreach name {simple_ratios_single simple_ratios_zero simple_ratios_text simple_ratios_odd simple_ratios_two_odd
+foreach name {simple_ratios_single simple_ratios_zero simple_ratios_text simple_ratios_odd
               simple_nokit simple_w_under simple_w_narrow simple_l_under simple_fingers simple_dummies simple_spacing
               simple_bias simple_nets_short simple_nets_repeated simple_nets_body simple_net_name simple_origin
               cascode_nets_source cascode_nets_body cascode_nets_external} {
@@ -43,9 +43,11 @@ foreach name {simple_ratios_single simple_ratios_zero simple_ratios_text simple_
     test mirror_layout-1.$number "$name" -body [list verdict $name] -result ok
 }
 
-# source on the body, the simple mirror and the cascode row's dummies
+# source on the body, the simple mirror, the cascode row's dummies, two odd branches in the middle
+# and the LNA's pmos bias array
 set number 0
-foreach name {drawn_cascode_source_body drawn_simple_nmos drawn_simple_pmos drawn_cascode_dummies} {
+foreach name {drawn_cascode_source_body drawn_simple_nmos drawn_simple_pmos drawn_cascode_dummies drawn_simple_two_odd
+              drawn_simple_lna_bias drawn_cascode_two_odd} {
     incr number
     test mirror_layout-2.$number "$name" -body [list verdict $name] -result ok
 }

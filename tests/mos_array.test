@@ -39,7 +39,7 @@ proc verdict {name} {
 set number 0
 foreach name {array_fingers_zero array_fingers_text array_w_under array_w_grid array_w_half_grid array_w_narrow
               array_l_under array_l_grid array_device array_dummies array_spacing array_nets_short array_nets_long
-              array_nets_drain_gate array_nets_drain_source array_nets_gate_body array_net_name array_origin_grid
+              array_nets_gate_source array_nets_drain_source array_nets_gate_body array_net_name array_origin_grid
               array_origin_short array_option} {
     incr number
     test mos_array-1.$number "$name" -body [list verdict $name] -result ok
@@ -47,7 +47,7 @@ foreach name {array_fingers_zero array_fingers_text array_w_under array_w_grid a
 
 # one device of the drawn size with its dummies shorted, clean in magic's rules
 set number 0
-foreach name {drawn_nmos drawn_odd drawn_replica drawn_pmos_body drawn_m1 drawn_m3} {
+foreach name {drawn_nmos drawn_odd drawn_replica drawn_pmos_body drawn_m1 drawn_m3 drawn_diode drawn_diode_pmos} {
     incr number
     test mos_array-2.$number "$name" -body [list verdict $name] -result ok
 }

@@ -39,7 +39,7 @@ foreach name {fingers_zero fingers_text split_abab split_centroid w_under_min w_
               l_under_min l_pmos_under dummies_negative spacing_small device_nokit nets_short unknown_option
               ring_type ring_box_empty ring_box_short ring_spacing ring_width drawn_pmos
               ratios_empty ratios_single ratios_zero ratios_negative ratios_fraction ratios_text ratios_odd
-              ratios_two_odd mirror_nokit mirror_w_under mirror_w_narrow mirror_l_under mirror_fingers mirror_bias
+              mirror_nokit mirror_w_under mirror_w_narrow mirror_l_under mirror_fingers mirror_bias
               mirror_nets mirror_net_name find_area stale_selection drawn_mirror_pmos} {
     incr number
     test primitives-1.$number "$name" -body [list verdict $name] -result ok
@@ -82,5 +82,15 @@ test primitives-2.3 {the odd branch may come last or first} -body {
 test primitives-2.4 {a large ratio keeps every count and centroid} -body {
     centroids [primitives::centroid_sequence {2 16 1}]
 } -result {{0 2 0.0} {1 16 0.0} {2 1 0.0}}
+
+test primitives-2.5 {two odd branches share the middle, half a pair either side, in branch order, so the 7-pair
+        branch's centroid moves 0.5/7 pair} -body {
+    set sequence [primitives::centroid_sequence {4 4 7 1}]
+    list [lrange $sequence 7 8] [lmap entry [centroids $sequence] {lreplace $entry 2 2 [format %.4f [lindex $entry 2]]}]
+} -result {{2 3} {{0 4 0.0000} {1 4 0.0000} {2 7 -0.0714} {3 1 0.5000}}}
+
+test primitives-2.6 {three odd branches, the outer two a pair from the centre} -body {
+    centroids [primitives::centroid_sequence {1 3 1}]
+} -result {{0 1 -1.0} {1 3 0.0} {2 1 1.0}}
 
 cleanupTests

@@ -44,9 +44,12 @@ foreach name {steering_groups_empty steering_groups_zero steering_groups_text st
     test steering_layout-1.$number "$name" -body [list verdict $name] -result ok
 }
 
-# the test cell's array, odd pair counts, a gate on the body and the source on the body
+# the test cell's array, odd pair counts, lone fingers at the row ends (the LNA's stage-1 cascode
+# among them), the LNA's stage-2 cascode, a gate on the body and the source on the body
 set number 0
-foreach name {drawn_steering_test drawn_steering_odd drawn_steering_gate_body drawn_steering_source_body} {
+foreach name {drawn_steering_test drawn_steering_odd drawn_steering_lone drawn_steering_lna_stage1
+              drawn_steering_lna_stage2 drawn_steering_gate_body
+              drawn_steering_source_body} {
     incr number
     test steering_layout-2.$number "$name" -body [list verdict $name] -result ok
 }

@@ -38,7 +38,7 @@ set number 0
 foreach name {units_zero units_fraction units_text w_under_min l_under_min w_over_max w_off_grid switch_w_under
               switch_l_under switch_fingers switch_narrow switch_off_grid bias_w_under bias_l_under spacing_small
               nets_short nets_repeated nets_name origin_short unknown_option group_units group_w_under group_nets
-              drawn_default drawn_minimum drawn_wide drawn_group} {
+              drawn_default drawn_minimum drawn_wide drawn_source_body drawn_group} {
     incr number
     test switched-1.$number "$name" -body [list verdict $name] -result ok
 }

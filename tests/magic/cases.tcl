@@ -57,7 +57,7 @@ proc devices {cell} {
         if {![string match X* [lindex $words 0]]} continue
         set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|cap_cmim)$}]
         set count [expr {$model eq "cap_cmim" ? 2 : 4}]
-        set nets [lmap net [lrange $words 1 $count] {expr {[regexp {^[A-Z]+$} $net] ? $net : "mid"}}]
+        set nets [lmap net [lrange $words 1 $count] {expr {[regexp {^[A-Z][A-Z0-9]*$} $net] ? $net : "mid"}}]
         # drain and source are interchangeable
         if {$count == 4 && [string compare [lindex $nets 0] [lindex $nets 2]] > 0} {
             set nets [list [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 3]]

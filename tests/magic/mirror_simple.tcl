@@ -8,7 +8,6 @@ set cases {
     simple_ratios_zero    ratios       {primitives::mirror_simple xmirror -ratios {1 0}}
     simple_ratios_text    ratios       {primitives::mirror_simple xmirror -ratios {1 abc}}
     simple_ratios_odd     ratios       {primitives::mirror_simple xmirror -ratios {1 4} -fingers 1 -w 4}
-    simple_ratios_two_odd ratios       {primitives::mirror_simple xmirror -ratios {1 1 2} -w 8 -nets {REF OA OB S B}}
     simple_nokit          device       {primitives::mirror_simple xmirror -device nokit}
     simple_w_under        w            {primitives::mirror_simple xmirror -w 0.28 -fingers 2}
     simple_w_narrow       w            {primitives::mirror_simple xmirror -w 2.9 -fingers 2}
@@ -38,6 +37,17 @@ set drawn {
         {OA OB REF VDD}
         {{sg13_lv_pmos REF REF VDD VDD} 2 {sg13_lv_pmos OA REF VDD VDD} 4 {sg13_lv_pmos OB REF VDD VDD} 8
          {sg13_lv_pmos VDD VDD VDD VDD} 2}
+    drawn_simple_two_odd mirror_simple {-ratios {1 1 2} -w 8 -nets {REF OA OB S B}}
+        {B OA OB REF S}
+        {{sg13_lv_nmos REF REF S B} 2 {sg13_lv_nmos OA REF S B} 2 {sg13_lv_nmos OB REF S B} 4 {sg13_lv_nmos S S S B} 2}
+    drawn_simple_lna_bias mirror_simple {-device sg13_lv_pmos -w 10 -l 1 -ratios {4 4 7 1} -nets {PR XA XB VCAS VDD VDD}}
+        {PR VCAS VDD XA XB}
+        {{sg13_lv_pmos PR PR VDD VDD} 8 {sg13_lv_pmos VDD PR XA VDD} 8 {sg13_lv_pmos VDD PR XB VDD} 14
+         {sg13_lv_pmos VCAS PR VDD VDD} 2 {sg13_lv_pmos VDD VDD VDD VDD} 2}
+    drawn_cascode_two_odd mirror_cascode {-ratios {1 1 2} -w 8 -nets {REF OA OB S B}}
+        {B OA OB REF S}
+        {{sg13_lv_nmos REF REF mid B} 2 {sg13_lv_nmos OA REF mid B} 2 {sg13_lv_nmos OB REF mid B} 4
+         {sg13_lv_nmos S mid mid B} 8 {sg13_lv_nmos S S S B} 2 {sg13_lv_nmos B B B B} 2}
     drawn_cascode_source_body mirror_cascode {-device sg13_lv_pmos -nets {X OUT VDD VDD}}
         {OUT VDD X}
         {{sg13_lv_pmos X X mid VDD} 2 {sg13_lv_pmos OUT X mid VDD} 8 {sg13_lv_pmos VDD mid mid VDD} 10

@@ -17,7 +17,7 @@ set cases {
     array_spacing          ring_spacing {primitives::mos_array xarray -ring_spacing 0.25}
     array_nets_short       nets         {primitives::mos_array xarray -nets {D G S}}
     array_nets_long        nets         {primitives::mos_array xarray -nets {D G S B X}}
-    array_nets_drain_gate  nets         {primitives::mos_array xarray -nets {D D S B}}
+    array_nets_gate_source nets         {primitives::mos_array xarray -nets {D S S B}}
     array_nets_drain_source nets        {primitives::mos_array xarray -nets {D G D B}}
     array_nets_gate_body   nets         {primitives::mos_array xarray -nets {D G S G}}
     array_net_name         nets         {primitives::mos_array xarray -nets {D G S 1B}}
@@ -43,7 +43,8 @@ proc gate_sizes {cell gate} {
     return [list [format %.4g $total] [lsort -unique $lengths]]
 }
 
-# devices drawn for real, judged by magic's own rules and by extraction
+# devices drawn for real, judged by magic's own rules and by extraction; in drawn_diode the dummy right
+# of the one finger sits on the drain, so its gate is on G too and counts in the width
 set drawn {
     drawn_nmos {-w 44.4 -fingers 10}
         {B D G S} {44.4 0.13}
@@ -63,6 +64,12 @@ set drawn {
     drawn_m3 {-w 200 -fingers 40 -nets {D G VSS VSS}}
         {D G VSS} {200 0.13}
         {{sg13_lv_nmos D G VSS VSS} 40 {sg13_lv_nmos VSS VSS VSS VSS} 2}
+    drawn_diode {-w 2 -l 1 -fingers 1 -nets {G G S VSS}}
+        {G S VSS} {4 1}
+        {{sg13_lv_nmos G G S VSS} 1 {sg13_lv_nmos S S S VSS} 1 {sg13_lv_nmos G G G VSS} 1}
+    drawn_diode_pmos {-device sg13_lv_pmos -w 10 -l 1 -fingers 2 -nets {G G VDD VDD}}
+        {G VDD} {10 1}
+        {{sg13_lv_pmos G G VDD VDD} 2 {sg13_lv_pmos VDD VDD VDD VDD} 2}
 }
 foreach {name options pins sizes expected} $drawn {
     load $name -silent

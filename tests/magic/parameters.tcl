@@ -30,7 +30,6 @@ set cases {
     ratios_fraction  ratios       {primitives::mirror_cascode xmirror -ratios {1 1.5}}
     ratios_text      ratios       {primitives::mirror_cascode xmirror -ratios {1 abc}}
     ratios_odd       ratios       {primitives::mirror_cascode xmirror -ratios {1 4} -fingers 1 -w 4}
-    ratios_two_odd   ratios       {primitives::mirror_cascode xmirror -ratios {1 1 2} -w 8 -nets {REF OA OB S B}}
     mirror_nokit     device       {primitives::mirror_cascode xmirror -device nokit}
     mirror_w_under   w            {primitives::mirror_cascode xmirror -w 0.28 -fingers 2}
     mirror_w_narrow  w            {primitives::mirror_cascode xmirror -w 3.9 -fingers 2}

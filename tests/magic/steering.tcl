@@ -7,7 +7,7 @@ set cases {
     steering_groups_empty   groups       {primitives::steering_array xsteer -groups {} -nets {S L D B}}
     steering_groups_zero    groups       {primitives::steering_array xsteer -groups {2 0}}
     steering_groups_text    groups       {primitives::steering_array xsteer -groups {2 abc}}
-    steering_groups_odd     groups       {primitives::steering_array xsteer -groups {1 4} -fingers 3 -w 6}
+    steering_groups_odd     groups       {primitives::steering_array xsteer -groups {1 3} -fingers 3 -w 6}
     steering_nokit          device       {primitives::steering_array xsteer -device nokit}
     steering_w_text         w            {primitives::steering_array xsteer -w wide}
     steering_w_under        w            {primitives::steering_array xsteer -w 0.28 -fingers 2}
@@ -42,6 +42,18 @@ set drawn {
         {B D GDA GDB GLA GLB L S}
         {{sg13_lv_nmos L GLA S B} 6 {sg13_lv_nmos D GDA S B} 6 {sg13_lv_nmos L GLB S B} 10 {sg13_lv_nmos D GDB S B} 10
          {sg13_lv_nmos S S S B} 4}
+    drawn_steering_lone {-w 6 -l 0.13 -fingers 3 -groups {1 2} -nets {S L D GLA VSS GLB GDB VSS}}
+        {D GDB GLA GLB L S VSS}
+        {{sg13_lv_nmos L GLA S VSS} 3 {sg13_lv_nmos D VSS S VSS} 3 {sg13_lv_nmos L GLB S VSS} 6 {sg13_lv_nmos D GDB S VSS} 6
+         {sg13_lv_nmos L L L VSS} 1 {sg13_lv_nmos D D D VSS} 1}
+    drawn_steering_lna_stage1 {-w 13.32 -l 0.13 -fingers 3 -groups {1 14} -nets {S L D GLA VSS GLB GDB VSS}}
+        {D GDB GLA GLB L S VSS}
+        {{sg13_lv_nmos L GLA S VSS} 3 {sg13_lv_nmos D VSS S VSS} 3 {sg13_lv_nmos L GLB S VSS} 42 {sg13_lv_nmos D GDB S VSS} 42
+         {sg13_lv_nmos L L L VSS} 1 {sg13_lv_nmos D D D VSS} 1}
+    drawn_steering_lna_stage2 {-w 10 -l 0.13 -fingers 2 -groups {9 11} -nets {S L D GLA VSS GLB GDB VSS}}
+        {D GDB GLA GLB L S VSS}
+        {{sg13_lv_nmos L GLA S VSS} 18 {sg13_lv_nmos D VSS S VSS} 18 {sg13_lv_nmos L GLB S VSS} 22 {sg13_lv_nmos D GDB S VSS} 22
+         {sg13_lv_nmos S S S VSS} 2}
     drawn_steering_gate_body {-w 8 -l 0.13 -fingers 2 -groups {1 3} -nets {S L D GLA VSS GLB GDB VSS}}
         {D GDB GLA GLB L S VSS}
         {{sg13_lv_nmos L GLA S VSS} 2 {sg13_lv_nmos D VSS S VSS} 2 {sg13_lv_nmos L GLB S VSS} 6 {sg13_lv_nmos D GDB S VSS} 6

@@ -33,14 +33,16 @@ run_bad_cases $cases
 
 # bits drawn for real, judged by magic's own rules and by extraction
 set drawn {
-    drawn_default {}
+    drawn_default {} {B CTRL G S VB}
                   {{cap_cmim G mid} 1 {sg13_lv_nmos S CTRL mid B} 10 {sg13_lv_pmos VB CTRL mid VB} 1}
-    drawn_minimum {-units 3 -w 2 -l 2 -switch_w 5 -switch_fingers 4 -bias_l 1}
+    drawn_minimum {-units 3 -w 2 -l 2 -switch_w 5 -switch_fingers 4 -bias_l 1} {B CTRL G S VB}
                   {{cap_cmim G mid} 3 {sg13_lv_nmos S CTRL mid B} 12 {sg13_lv_pmos VB CTRL mid VB} 1}
-    drawn_wide    {-units 2 -w 30 -l 12 -switch_w 8 -switch_fingers 4 -switch_l 0.5 -ring_spacing 1}
+    drawn_wide    {-units 2 -w 30 -l 12 -switch_w 8 -switch_fingers 4 -switch_l 0.5 -ring_spacing 1} {B CTRL G S VB}
                   {{cap_cmim G mid} 2 {sg13_lv_nmos S CTRL mid B} 8 {sg13_lv_pmos VB CTRL mid VB} 1}
+    drawn_source_body {-units 4 -w 10 -l 10 -switch_w 15 -switch_fingers 5 -nets {G VSS CTRL VSS VB}} {CTRL G VB VSS}
+                  {{cap_cmim G mid} 4 {sg13_lv_nmos VSS CTRL mid VSS} 20 {sg13_lv_pmos VB CTRL mid VB} 1}
 }
-foreach {name options expected} $drawn {
+foreach {name options pins expected} $drawn {
     load $name -silent
     if {[catch {primitives::switched_cap xsw {*}$options} result]} {
         puts "case $name: fail: $result"
@@ -50,7 +52,7 @@ foreach {name options expected} $drawn {
     set found [tally [devices $name]]
     if {![string is integer -strict $errors] || $errors != 0} {
         puts "case $name: fail: $errors drc errors"
-    } elseif {[lsort [dict keys [dict get $result pins]]] ne {B CTRL G S VB}} {
+    } elseif {[lsort [dict keys [dict get $result pins]]] ne $pins} {
         puts "case $name: fail: pins [lsort [dict keys [dict get $result pins]]]"
     } elseif {$found ne [lsort -stride 2 $expected]} {
         puts "case $name: fail: devices $found"
