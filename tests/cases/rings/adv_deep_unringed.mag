@@ -1,0 +1,41 @@
+magic
+tech ihp-sg13g2
+timestamp 1798030876
+<< checkpaint >>
+rect -1066 1463 2122 1532
+rect -1066 -997 3656 1463
+rect -1066 -1066 2122 -997
+<< psubdiff >>
+rect -66 522 1122 532
+rect -66 -56 -56 522
+rect -40 496 1096 506
+rect -40 -30 -30 496
+rect 1086 -30 1096 496
+rect -40 -40 1096 -30
+rect 1112 -56 1122 522
+rect -66 -66 1122 -56
+<< psubdiffcont >>
+rect -56 506 1112 522
+rect -56 -40 -40 506
+rect 1096 -40 1112 506
+rect -56 -56 1112 -40
+<< metal1 >>
+rect -66 522 1122 532
+rect -66 -56 -56 522
+rect -40 496 1096 506
+rect -40 -30 -30 496
+rect 1086 -30 1096 496
+rect -40 -40 1096 -30
+rect 1112 -56 1122 522
+rect -66 -66 1122 -56
+use adv_deep_unringed_pair  xpair
+timestamp 1798030876
+transform 1 0 368 0 1 233
+box -365 -230 688 230
+use adv_deep_unringed_wrap  xwrap
+timestamp 1798030876
+transform 1 0 1600 0 1 0
+box 3 3 1056 463
+<< labels >>
+rlabel metal1 -58 223 -38 243 0 VSS
+<< end >>
