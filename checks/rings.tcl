@@ -3,19 +3,8 @@ namespace eval rings {
     variable max_distance 5.0
     variable kit ihp-sg13g2
 
-    variable primitives {pair_interdigitated pair_centroid mirror_cascode mirror_simple switched_cap mos_array steering_array cmos_switch}
-
-    # structures that carry the property but need no guard ring
-    variable ringless {res_array cap_group spiral_octagon mim_bypass}
-
-    # structures judged by their ring of dummy units instead
-    variable dummy_ringed {cap_array}
-
-    # gate type, tap types around it, well the tap must sit in, name in messages
-    variable gate_kinds {
-        nmos {taps {psubdiff psubdiffcont} well {} ring psd}
-        pmos {taps {nsubdiff nsubdiffcont} well nwell ring {nsd in nwell}}
-    }
+    # plates of one array stand closer than this, in um
+    variable cap_gap 3.0
 
     # magic prints these on stderr when a cell cannot be read as written
     variable fatal_patterns {
@@ -43,68 +32,33 @@ proc rings_primitive {cell} {
     return {}
 }
 
-proc rings_save_flat {cell name rundir} {
-    load $cell
-    flatten -nolabels $name
-    load $name
-    set path [file join $rundir $name.mag]
-    save $path
-    return $path
-}
-
-# the cell flattened and extracted on its own, for its device lines; magic writes the file in its own folder
-proc rings_extract {cell name rundir} {
-    load $cell
-    flatten -nolabels $name
-    load $name
-    extract all
-    return [file join $rundir $name.ext]
-}
-
 proc rings_run {layout rundir} {
-    global rings_dummy_ringed
     addpath [file dirname $layout]
     load $layout
     set top [file rootname [file tail $layout]]
-    puts [list rings-top $top]
 
     # subcells with a timestamp are read only when expanded, and until then list no children
     select top cell
     expand
     select clear
 
-    set direct [cellname list children $top]
+    set channel [open [file join $rundir cells.txt] w]
     foreach cell [concat [list $top] [rings_descendants $top]] {
-        set prim [rings_primitive $cell]
-        if {$cell eq $top} {
-            set level top
-        } elseif {$cell in $direct} {
-            set level child
-        } else {
-            set level deep
-        }
-        puts [list rings-cell $cell $level $prim]
-        if {$prim in $rings_dummy_ringed} {
-            puts [list rings-caps $cell [rings_extract $cell rings_caps_$cell $rundir]]
-        } elseif {$prim ne {} && $level ne "deep"} {
-            puts [list rings-gates $cell [rings_save_flat $cell rings_gates_$cell $rundir]]
-        }
+        puts $channel [list $cell [rings_primitive $cell]]
+        puts [list rings-cell $cell]
     }
-    puts [list rings-flat [rings_save_flat $top rings_flat_$top $rundir]]
+    close $channel
 
-    # saving under a new path renames the top cell, so this comes last
     load $top
-    set path [file join $rundir rings_top_$top.mag]
-    save $path
-    puts [list rings-uses $path]
+    set gds [file join $rundir $top.gds]
+    gds write $gds
+    puts [list rings-gds $gds]
 
-    units lambda
-    box 0 0 1um 1um
-    set lambda [lindex [box values] 2]
-    units internal
-    set internal [lindex [box values] 2]
-    units microns
-    puts [list rings-scale $lambda $internal]
+    # the flat copy keeps only the top's own labels, so a net is named only when the top wires it to a pin
+    flatten -nolabels -dotoplabels rings_flat_$top
+    load rings_flat_$top
+    extract all
+    puts [list rings-ext [file join $rundir rings_flat_$top.ext]]
 }
 
 if {[catch {rings_run $rings_layout $rings_rundir} message]} {
@@ -116,8 +70,6 @@ quit -noprompt
 }
 }
 
-# mag file reading
-
 proc rings::read_lines {path} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -126,128 +78,6 @@ proc rings::read_lines {path} {
     set lines [split [read $channel] \n]
     close $channel
     return $lines
-}
-
-proc rings::read_mag {path} {
-    set lines [read_lines $path]
-
-    set mag [dict create scale {1 1} tech {} rects {} tris {} uses {} props {}]
-    set rects [dict create]
-    set tris [dict create]
-    set layer {}
-    set use {}
-    set ended 0
-    set number 0
-    set first 1
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq {}} {
-            continue
-        }
-        if {$ended} {
-            error "line $number after << end >>: $line"
-        }
-        if {$first} {
-            if {$line ne "magic"} {
-                error "line $number is not the magic header: $line"
-            }
-            set first 0
-            continue
-        }
-        if {[regexp {^<<\s*(\S+)\s*>>$} $line -> layer]} {
-            if {$layer eq "end"} {
-                set ended 1
-            }
-            continue
-        }
-        if {[catch {llength $line}]} {
-            error "unparsed line $number: $line"
-        }
-        set words $line
-        set key [lindex $words 0]
-        set args [lrange $words 1 end]
-        switch -- $key {
-            tech {
-                dict set mag tech [lindex $args 0]
-            }
-            magscale {
-                if {[llength $args] != 2 || ![all_integers $args] || [lindex $args 0] <= 0 || [lindex $args 1] <= 0} {
-                    error "bad magscale on line $number: $line"
-                }
-                dict set mag scale $args
-            }
-            timestamp {
-            }
-            rect {
-                if {$layer eq {} || [llength $args] != 4 || ![all_integers $args]} {
-                    error "unparsed rect on line $number: $line"
-                }
-                lassign $args x1 y1 x2 y2
-                if {$x1 > $x2 || $y1 > $y2} {
-                    error "inverted rect on line $number: $line"
-                }
-                dict lappend rects $layer $args
-            }
-            tri {
-                if {$layer eq {} || [llength $args] != 5 || ![all_integers [lrange $args 0 3]]
-                    || [lindex $args 4] ni {ne nw se sw}} {
-                    error "unparsed tri on line $number: $line"
-                }
-                dict lappend tris $layer [lrange $args 0 3]
-            }
-            rlabel - flabel - port {
-                if {$layer ne "labels"} {
-                    error "label outside << labels >> on line $number: $line"
-                }
-            }
-            use {
-                if {[llength $args] < 2 || [llength $args] > 3} {
-                    error "unparsed use on line $number: $line"
-                }
-                set use [lindex $args 1]
-                dict set mag uses $use [dict create cell [lindex $args 0] transform {1 0 0 0 1 0} array 0]
-            }
-            transform {
-                if {$use eq {} || [llength $args] != 6 || ![all_integers $args]} {
-                    error "unparsed transform on line $number: $line"
-                }
-                dict set mag uses $use transform $args
-            }
-            array {
-                if {$use eq {} || [llength $args] != 6 || ![all_integers $args]} {
-                    error "unparsed array on line $number: $line"
-                }
-                dict set mag uses $use array 1
-            }
-            box {
-                if {$use eq {} || [llength $args] != 4 || ![all_integers $args]} {
-                    error "unparsed box on line $number: $line"
-                }
-            }
-            string {
-                if {$layer ne "properties" || [llength $args] < 1} {
-                    error "unparsed property on line $number: $line"
-                }
-                dict set mag props [lindex $args 0] [lrange $args 1 end]
-            }
-            default {
-                error "unparsed line $number: $line"
-            }
-        }
-    }
-    if {$first} {
-        error "empty file"
-    }
-    if {!$ended} {
-        error "no << end >> line"
-    }
-    if {[dict get $mag tech] eq {}} {
-        error "no tech line"
-    }
-    dict set mag rects $rects
-    dict set mag tris $tris
-    return $mag
 }
 
 proc rings::all_integers {values} {
@@ -259,187 +89,6 @@ proc rings::all_integers {values} {
     return 1
 }
 
-# rects of the given types in internal units
-proc rings::rects_of {mag types internal_per_lambda} {
-    lassign [dict get $mag scale] n d
-    set result {}
-    foreach type $types {
-        # a 45-degree piece of a type the check needs would be taken for its whole box
-        if {[dict exists $mag tris $type]} {
-            error "$type has 45-degree pieces, which this check cannot judge"
-        }
-        if {![dict exists $mag rects $type]} {
-            continue
-        }
-        foreach rect [dict get $mag rects $type] {
-            set scaled {}
-            foreach value $rect {
-                set product [expr {$value * $n * $internal_per_lambda}]
-                if {$product % $d} {
-                    error "rect $rect of $type is off the internal grid"
-                }
-                lappend scaled [expr {$product / $d}]
-            }
-            lappend result $scaled
-        }
-    }
-    return $result
-}
-
-proc rings::bbox {rects} {
-    if {![llength $rects]} {
-        return {}
-    }
-    lassign [lindex $rects 0] x1 y1 x2 y2
-    foreach rect $rects {
-        lassign $rect a b c d
-        set x1 [expr {min($x1, $a)}]
-        set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]
-        set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc rings::transform_box {box transform} {
-    lassign $transform a b c d e f
-    lassign $box x1 y1 x2 y2
-    set xs {}
-    set ys {}
-    foreach {x y} [list $x1 $y1 $x2 $y2 $x1 $y2 $x2 $y1] {
-        lappend xs [expr {$a * $x + $b * $y + $c}]
-        lappend ys [expr {$d * $x + $e * $y + $f}]
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
-
-# closed loop search
-
-proc rings::index_map {coords} {
-    set map [dict create]
-    set i 0
-    foreach value $coords {
-        dict set map $value $i
-        incr i
-    }
-    return $map
-}
-
-# Returns the bounding box of the area reachable from the free cells inside
-# box without crossing tap, or {} when that area reaches the outer frame.
-# With need_well set, tap counts only where a well rect also covers it.
-proc rings::hole {box taps wells need_well} {
-    set all [concat [list $box] $taps $wells]
-    lassign [bbox $all] fx1 fy1 fx2 fy2
-    incr fx1 -1
-    incr fy1 -1
-    incr fx2
-    incr fy2
-    lappend all [list $fx1 $fy1 $fx2 $fy2]
-
-    set xs {}
-    set ys {}
-    foreach rect $all {
-        lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    set xmap [index_map $xs]
-    set ymap [index_map $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-
-    set grid [lrepeat [expr {$nx * $ny}] 0]
-    foreach {rects bit} [list $taps 1 $wells 2] {
-        foreach rect $rects {
-            lassign $rect x1 y1 x2 y2
-            set i1 [dict get $xmap $x1]
-            set i2 [dict get $xmap $x2]
-            set j1 [dict get $ymap $y1]
-            set j2 [dict get $ymap $y2]
-            for {set j $j1} {$j < $j2} {incr j} {
-                for {set i $i1} {$i < $i2} {incr i} {
-                    set k [expr {$j * $nx + $i}]
-                    lset grid $k [expr {[lindex $grid $k] | $bit}]
-                }
-            }
-        }
-    }
-    set blocked [expr {$need_well ? 3 : 1}]
-
-    # seeds and fill
-    lassign $box bx1 by1 bx2 by2
-    set queue {}
-    for {set j [dict get $ymap $by1]} {$j < [dict get $ymap $by2]} {incr j} {
-        for {set i [dict get $xmap $bx1]} {$i < [dict get $xmap $bx2]} {incr i} {
-            set k [expr {$j * $nx + $i}]
-            if {([lindex $grid $k] & $blocked) != $blocked} {
-                lset grid $k 4
-                lappend queue $k
-            }
-        }
-    }
-    if {![llength $queue]} {
-        return {}
-    }
-    set imin $nx
-    set imax -1
-    set jmin $ny
-    set jmax -1
-
-    # Diagonal steps let the fill slip between two tap corners that touch
-    # only at a point, so such a joint counts as a gap in the ring.
-    set steps [list -1 1 -$nx $nx [expr {-$nx - 1}] [expr {1 - $nx}] [expr {$nx - 1}] [expr {$nx + 1}]]
-    set head 0
-    while {$head < [llength $queue]} {
-        set k [lindex $queue $head]
-        incr head
-        set i [expr {$k % $nx}]
-        set j [expr {$k / $nx}]
-        if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
-            return {}
-        }
-        set imin [expr {min($imin, $i)}]
-        set imax [expr {max($imax, $i)}]
-        set jmin [expr {min($jmin, $j)}]
-        set jmax [expr {max($jmax, $j)}]
-        foreach step $steps {
-            set n [expr {$k + $step}]
-            set value [lindex $grid $n]
-            if {$value & 4 || ($value & $blocked) == $blocked} {
-                continue
-            }
-            lset grid $n 4
-            lappend queue $n
-        }
-    }
-    return [list [lindex $xs $imin] [lindex $ys $jmin] \
-                 [lindex $xs [expr {$imax + 1}]] [lindex $ys [expr {$jmax + 1}]]]
-}
-
-# Judges one gate box against its tap: {ok D}, {far D} or {open}, with D the
-# largest gap in internal units between the box and the inner edge of the ring.
-proc rings::judge {box taps wells need_well limit} {
-    set hole [hole $box $taps $wells $need_well]
-    if {$hole eq {}} {
-        return open
-    }
-    lassign $box bx1 by1 bx2 by2
-    lassign $hole hx1 hy1 hx2 hy2
-    set gap [expr {max($bx1 - $hx1, $hx2 - $bx2, $by1 - $hy1, $hy2 - $by2)}]
-    if {$gap > $limit} {
-        return [list far $gap]
-    }
-    return [list ok $gap]
-}
-
-# dummy rings of cap arrays
-
-# Units of an extracted cell: every cap_cmim device with its corner and size
-# in um and its two terminal nets, merged nodes resolved.
 proc rings::read_ext {path} {
     set lines [read_lines $path]
 
@@ -554,7 +203,7 @@ proc rings::cluster_index {clusters value tolerance} {
 }
 
 # Judges the units of one cap array: {ok text}. Units with both plates on one
-# net are dummies. All units must have one size and sit on one pitch in each
+# net are dummies, and they must share one named net that no active plate is on. All units must have one size and sit on one pitch in each
 # direction, every active unit must be off the outer row and column, and each
 # of its eight neighbour cells must hold a unit.
 proc rings::judge_caps {units} {
@@ -599,6 +248,28 @@ proc rings::judge_caps {units} {
     }
     if {!$active} {
         return [list 0 "has no active unit, only [llength $units] dummies"]
+    }
+
+    # dummies on one fixed net that the top wires to a pin, apart from every plate of the active units
+    set plates {}
+    set fixed {}
+    foreach unit $units {
+        lassign $unit - - - - top bottom
+        if {$top eq $bottom} {
+            lappend fixed $top
+        } else {
+            lappend plates $top $bottom
+        }
+    }
+    set fixed [lsort -unique $fixed]
+    if {[llength $fixed] > 1} {
+        return [list 0 "has dummies on [llength $fixed] nets ([join $fixed {, }])"]
+    }
+    if {[llength $fixed] && [lindex $fixed 0] in $plates} {
+        return [list 0 "has its dummies on [lindex $fixed 0], a plate net of its active units"]
+    }
+    if {[llength $fixed] && [string match {*#*} [lindex $fixed 0]]} {
+        return [list 0 "has its dummies on [lindex $fixed 0], which no pin of the top reaches"]
     }
 
     set last_column [expr {[llength $columns] - 1}]
@@ -682,12 +353,10 @@ proc rings::run_magic {layout folder} {
     set command [magic_command]
     set rc [magicrc]
 
-    variable dummy_ringed
     set script [file join $folder rings_magic.tcl]
     set channel [open $script w]
     puts $channel [list set rings_layout $layout]
     puts $channel [list set rings_rundir $folder]
-    puts $channel [list set rings_dummy_ringed $dummy_ringed]
     puts -nonewline $channel $magic_script
     close $channel
 
@@ -728,6 +397,46 @@ proc rings::run_magic {layout folder} {
 
 # one layout
 
+# every line of a mag file in a form magic reads, since magic skips a bad rect without a word
+proc rings::mag_check {path} {
+    variable kit
+    set patterns {
+        {^magic$} {^tech \S+$} {^magscale \d+ \d+$} {^timestamp \d+$} {^<< [\w.-]+ >>$}
+        {^rect -?\d+ -?\d+ -?\d+ -?\d+$} {^tri -?\d+ -?\d+ -?\d+ -?\d+ [ns][ew]$}
+        {^use \S+\s+\S+(\s+\S+)?$} {^array( -?\d+){6}$} {^transform( -?\d+){6}$} {^box( -?\d+){4}$}
+        {^[rf]label \S+ .+$} {^port \d+ .+$} {^string \S+ .*$} {^parameters .*$} {^checkpaint( -?\d+){4}$}
+    }
+    set lines [lmap line [read_lines $path] {string trim $line}]
+    set lines [lsearch -all -inline -not -exact $lines {}]
+    if {[lindex $lines 0] ne "magic"} {
+        error "no magic header line"
+    }
+    if {[lindex $lines end] ne "<< end >>"} {
+        error "no end line"
+    }
+    set tech [lsearch -inline -regexp $lines {^tech }]
+    if {[lindex $tech 1] ne $kit} {
+        error "layout of kit [lindex $tech 1], not $kit"
+    }
+    set number 0
+    foreach line $lines {
+        incr number
+        set known 0
+        foreach pattern $patterns {
+            if {[regexp $pattern $line]} {
+                set known 1
+                break
+            }
+        }
+        if {!$known} {
+            error "unparsed line $number: $line"
+        }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2] && ($x1 > $x2 || $y1 > $y2)} {
+            error "inverted rect on line $number: $line"
+        }
+    }
+}
+
 proc rings::check_layout {layout} {
     variable fatal_patterns
 
@@ -737,7 +446,7 @@ proc rings::check_layout {layout} {
         return [list 0 [list "$label cannot read layout $layout (no such file)"]]
     }
     set layout [file normalize $layout]
-    if {[catch {read_mag $layout} message]} {
+    if {[catch {mag_check $layout} message]} {
         return [list 0 [list "$label garbled layout $layout ($message)"]]
     }
 
@@ -748,7 +457,6 @@ proc rings::check_layout {layout} {
         return [list 0 [list "$label $outcome"]]
     }
     lassign $outcome results problems
-
     foreach line $problems {
         foreach pattern $fatal_patterns {
             if {[regexp -- $pattern $line]} {
@@ -756,23 +464,34 @@ proc rings::check_layout {layout} {
             }
         }
     }
-    return [judge_layout $cell $results $folder]
+    return [judge_layout $cell $layout $results $folder]
 }
 
-proc rings::judge_layout {cell results folder} {
+proc rings::run_geometry {gds folder} {
+    variable root
     variable max_distance
-    variable primitives
-    variable ringless
-    variable dummy_ringed
+    global env
+    set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne {} ? $env(PYTHON_EXE) : "python3"}]
+    if {[auto_execok $python] eq {}} {
+        error "python not found ($python)"
+    }
+    set command [list $python [file join $root checks rings.py] $gds [file join $folder cells.txt] $max_distance]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        set output [lsearch -inline -glob [split $output \n] rings-error*]
+        error "the geometry step failed ([lindex $output 1])"
+    }
+    set lines [split $output \n]
+    if {[lindex $lines end] ne "rings-done"} {
+        error "the geometry step stopped early"
+    }
+    return [lrange $lines 0 end-1]
+}
 
+proc rings::judge_layout {cell layout results folder} {
     set label "rings: $cell:"
     set done 0
-    set cells [dict create]
-    set gate_files [dict create]
-    set cap_files [dict create]
-    set flat {}
-    set uses {}
-    set scale {}
+    set gds {}
+    set ext {}
     foreach line $results {
         switch -- [lindex $line 0] {
             rings-error {
@@ -781,170 +500,140 @@ proc rings::judge_layout {cell results folder} {
             rings-done {
                 set done 1
             }
+            rings-gds {
+                set gds [lindex $line 1]
+            }
+            rings-ext {
+                set ext [lindex $line 1]
+            }
             rings-cell {
-                dict set cells [lindex $line 1] [lrange $line 2 3]
-            }
-            rings-gates {
-                dict set gate_files [lindex $line 1] [lindex $line 2]
-            }
-            rings-caps {
-                dict set cap_files [lindex $line 1] [lindex $line 2]
-            }
-            rings-flat {
-                set flat [lindex $line 1]
-            }
-            rings-uses {
-                set uses [lindex $line 1]
-            }
-            rings-scale {
-                set scale [lrange $line 1 2]
+                set path [file join [file dirname $layout] [lindex $line 1].mag]
+                if {[file exists $path] && [catch {mag_check $path} message]} {
+                    return [list 0 [list "$label garbled layout $path ($message)"]]
+                }
             }
         }
     }
-    if {!$done || ![dict exists $cells $cell] || $flat eq {} || $uses eq {} || [llength $scale] != 2} {
+    if {!$done || $gds eq {} || $ext eq {}} {
         return [list 0 [list "$label no result line from magic (see $folder)"]]
     }
-    lassign $scale lambda internal
-    if {![all_integers $scale] || $lambda <= 0 || $internal <= 0 || $internal % $lambda} {
-        return [list 0 [list "$label magic reported a bad scale ($scale)"]]
+    if {[catch {run_geometry $gds $folder} geometry]} {
+        return [list 0 [list "$label $geometry"]]
     }
-    set per_lambda [expr {$internal / $lambda}]
-    set limit [expr {$max_distance * $internal + 1e-6}]
-    if {[catch {
-        set top_mag [read_mag $uses]
-        set flat_mag [read_mag $flat]
-    } message]} {
-        return [list 0 [list "$label cannot read magic output ($message)"]]
+    if {[catch {read_ext $ext} units]} {
+        return [list 0 [list "$label cannot read the extraction ($units)"]]
     }
 
-    # structures to judge, the top itself first when it is one
-    set targets {}
-    set lines {}
     set pass 1
-    lassign [dict get $cells $cell] level prim
-    if {$prim ne {}} {
-        lappend targets [list "$label cell $cell ($prim)" $cell $prim {1 0 0 0 1 0} 0]
-    }
-    dict for {inst use} [dict get $top_mag uses] {
-        set def [dict get $use cell]
-        if {![dict exists $cells $def]} {
-            return [list 0 [list "$label magic did not report cell $def of instance $inst"]]
+    set lines {}
+    set exempt {}
+    foreach line $geometry {
+        if {[catch {llength $line}]} {
+            return [list 0 [list "$label unparsed line from the geometry step: $line"]]
         }
-        lassign [dict get $cells $def] level prim
-        if {$prim ne {}} {
-            set placement [list [dict get $use transform] [dict get $use array]]
-            lappend targets [list "$label instance $inst ($prim)" $def $prim {*}$placement]
-        }
-    }
-    dict for {def entry} $cells {
-        lassign $entry level prim
-        if {$level ne "deep" || $prim eq {}} {
-            continue
-        }
-        if {$prim in $ringless} {
-            lappend lines "$label cell $def ($prim) is below the top level and needs no ring"
-        } elseif {$prim in $dummy_ringed} {
-            lappend targets [list "$label cell $def ($prim)" $def $prim {1 0 0 0 1 0} 0]
-        } else {
-            lappend lines "$label cell $def ($prim) is below the top level and is not checked"
-            set pass 0
-        }
-    }
-
-    foreach target $targets {
-        lassign $target head def prim transform array
-        if {$prim in $ringless} {
-            lappend lines "$head needs no ring"
-        } elseif {$prim in $dummy_ringed} {
-            if {![dict exists $cap_files $def]} {
-                lappend lines "$head is missing from the magic output"
-                set pass 0
-            } elseif {[catch {judge_caps [read_ext [dict get $cap_files $def]]} verdict]} {
-                lappend lines "$head cannot be judged ($verdict)"
-                set pass 0
-            } else {
-                lassign $verdict ok text
-                lappend lines "$head $text"
-                if {!$ok} {
+        switch -- [lindex $line 0] {
+            rings-cell {
+                lassign $line - name primitive verdict text
+                lappend lines "$label cell $name ($primitive) $text"
+            }
+            rings-mos {
+                lassign $line - type box owners verdict text
+                set where [expr {$owners eq {} ? "" : " in $owners"}]
+                lappend lines "$label $type gates at \{[format_box $box]\}$where $text"
+            }
+            rings-exempt {
+                lappend exempt [lindex $line 1]
+                continue
+            }
+            rings-array {
+                lassign $line - name box
+                set inside [llength [lmap unit $units {expr {[inside_any $unit [list $box]] ? 1 : [continue]}}]]
+                if {$inside < 2} {
+                    lappend lines "$label cell $name (cap_array) holds $inside extracted cap_cmim units, too few to judge"
                     set pass 0
                 }
+                continue
             }
-        } elseif {$prim ni $primitives} {
-            lappend lines "$head has an unknown primitive value"
-            set pass 0
-        } elseif {$array} {
-            lappend lines "$head is an array, which this check cannot place"
-            set pass 0
-        } elseif {![dict exists $gate_files $def]} {
-            lappend lines "$head is missing from the magic output"
-            set pass 0
-        } elseif {[catch {
-            set gates_mag [read_mag [dict get $gate_files $def]]
-            lassign [dict get $top_mag scale] n d
-            foreach position {2 5} {
-                set value [expr {[lindex $transform $position] * $n * $per_lambda}]
-                if {$value % $d} {
-                    error "instance offset is off the internal grid"
-                }
-                lset transform $position [expr {$value / $d}]
-            }
-            judge_structure $gates_mag $flat_mag $transform $per_lambda $internal $limit
-        } verdict]} {
-            lappend lines "$head cannot be judged ($verdict)"
-            set pass 0
-        } else {
-            lassign $verdict ok text
-            lappend lines "$head $text"
-            if {!$ok} {
-                set pass 0
+            default {
+                return [list 0 [list "$label unparsed line from the geometry step: $line"]]
             }
         }
+        if {$verdict ne "ok"} {
+            set pass 0
+        }
     }
-    if {![llength $targets] && ![llength $lines]} {
+
+    # cap units outside the bits and bypasses, in arrays of one size side by side
+    set loose {}
+    foreach unit $units {
+        if {![inside_any $unit $exempt]} {
+            lappend loose $unit
+        }
+    }
+    foreach array [cap_arrays $loose] {
+        lassign [lindex $array 0] x y
+        set head [format "%s cap array of %d units at {%g %g}" $label [llength $array] $x $y]
+        if {[llength $array] < 2} {
+            continue
+        }
+        if {[catch {judge_caps $array} verdict]} {
+            lappend lines "$head cannot be judged ($verdict)"
+            set pass 0
+            continue
+        }
+        lassign $verdict ok text
+        lappend lines "$head $text"
+        if {!$ok} {
+            set pass 0
+        }
+    }
+    if {![llength $lines]} {
         lappend lines "$label no matched structure found"
     }
     return [list $pass $lines]
 }
 
-# Judges each gate type of one structure, returning {ok text}.
-proc rings::judge_structure {gates_mag flat_mag transform per_lambda internal limit} {
-    variable gate_kinds
-    variable max_distance
-    set verdicts {}
-    set all_ok 1
-    dict for {type kind} $gate_kinds {
-        set gates [rects_of $gates_mag [list $type] $per_lambda]
-        if {![llength $gates]} {
-            continue
-        }
-        set box [transform_box [bbox $gates] $transform]
-        set taps [rects_of $flat_mag [dict get $kind taps] $per_lambda]
-        set need_well [expr {[dict get $kind well] ne {}}]
-        set wells {}
-        if {$need_well} {
-            set wells [rects_of $flat_mag [list [dict get $kind well]] $per_lambda]
-        }
-        set verdict [judge $box $taps $wells $need_well $limit]
-        switch -- [lindex $verdict 0] {
-            ok {
-                lappend verdicts "$type ok"
-            }
-            far {
-                set gap [expr {[lindex $verdict 1] / double($internal)}]
-                set text "ring is farther than %g um (inner edge %g um from the gates)"
-                lappend verdicts "$type [format $text $max_distance $gap]"
-                set all_ok 0
-            }
-            open {
-                lappend verdicts "$type has no closed guard ring of [dict get $kind ring]"
-                set all_ok 0
-            }
+proc rings::format_box {box} {
+    return [join [lmap value $box {format %g $value}]]
+}
+
+# a unit whose centre lies in one of the boxes
+proc rings::inside_any {unit boxes} {
+    lassign $unit x y w l
+    set cx [expr {$x + $w / 2.0}]
+    set cy [expr {$y + $l / 2.0}]
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        if {$cx >= $x1 && $cx <= $x2 && $cy >= $y1 && $cy <= $y2} {
+            return 1
         }
     }
-    if {![llength $verdicts]} {
-        error "holds no gates of type [join [dict keys $gate_kinds] {, }]"
+    return 0
+}
+
+# Units of one size whose plates stand no more than cap_gap apart, grouped.
+proc rings::cap_arrays {units} {
+    variable cap_gap
+    set count [llength $units]
+    set group [lsearch -all $units *]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $units $i] xi yi wi li
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $units $j] xj yj wj lj
+            if {abs($wi - $wj) > 1e-6 || abs($li - $lj) > 1e-6} continue
+            set across [expr {max($xj - $xi - $wi, $xi - $xj - $wj)}]
+            set along [expr {max($yj - $yi - $li, $yi - $yj - $lj)}]
+            if {$across > $cap_gap || $along > $cap_gap} continue
+            set from [lindex $group $j]
+            set to [lindex $group $i]
+            set group [lmap value $group {expr {$value == $from ? $to : $value}}]
+        }
     }
-    return [list $all_ok [join $verdicts {, }]]
+    set arrays {}
+    foreach unit $units index $group {
+        dict lappend arrays $index $unit
+    }
+    return [dict values $arrays]
 }
 
 # command line

@@ -1362,17 +1362,44 @@ would miss the goal. A wider conductor would raise Q, but the least inner diamet
 Ring check
 ----------
 
-``tclsh checks/rings.tcl LAYOUT.mag ...`` loads each layout in Magic and finds the structures by their ``primitive``
-property. It fails, naming the cell and the instance, unless the gates of each pair, mirror, multi-finger device, steering array,
-switched-capacitor bit or CMOS switch are enclosed by a closed tap ring of the right type (p+ for NMOS, n+ inside n-well for PMOS) with its inner edge
-no farther than 5 um from the gates (``-max_distance``). Taps that touch only at a corner point leave a gap. These
-structures are judged at the top level and one level below, and one deeper than that fails.
+``tclsh checks/rings.tcl LAYOUT.mag ...`` judges every MOS structure and every capacitor array of a layout, at any
+depth, from its devices. Magic loads the layout, lists each cell with its ``primitive`` property, writes the layout as
+GDS and extracts a flat copy that keeps only the top cell's labels. A KLayout Python step (``checks/rings.py``, run
+by ``$PYTHON_EXE``) then reads the GDS.
 
-A capacitor array, at any depth, fails unless every grid position around its active units holds a dummy and no
-active unit sits on the outer row or column. Dummies and active units are told apart from a Magic extraction of the
-array, where a dummy has both terminals on one net. Resistor arrays, fixed cap groups, MIM bypasses and spirals need no ring and
-are reported as such. An array of structures, a missing, empty or garbled file, and a Magic run that ends early all
-fail. A tap drawn with 45-degree pieces fails too, because the check reads rectangles only.
+A gate is GatPoly over Activ, PMOS where pSD covers it and NMOS elsewhere. Gates of one size whose edges stand within
+1 um of each other, in a row or a column, form a structure, and so does any gate of a cell whose property names a MOS
+primitive (a pair, a mirror, ``mos_array``, ``steering_array``, ``cmos_switch`` or ``switched_cap``). A lone gate
+outside such a cell is no matched structure and is not judged. Each structure must lie in a hole of the merged tap
+region of its type: p+ Activ at least 0.24 um from every n-well (the kit's NW.f) for NMOS, and n+ Activ inside the
+n-well of the structure's own gates by at least 0.24 um (NW.e) for PMOS. What remains of a tap narrower than 0.15 um
+(Act.a) does not count, and taps that touch only at a corner point leave a gap. The innermost such ring is taken, and
+its inner edge must be no farther than 5 um (``-max_distance``) from every gate it holds, on each side. One ring around
+several structures is judged from all the gates it encloses. Each line names the cells whose placements hold the
+gates.
+
+Every cell that carries a property must agree with its devices. A MOS primitive must hold a gate, ``res_array``,
+``cap_group``, ``mim_bypass`` and ``spiral_octagon`` must hold none, ``cap_array`` must hold cap units and no gate,
+``cap_group`` and ``switched_cap`` hold their cap units in one column and ``mim_bypass`` exactly one. An unknown
+value fails.
+
+Capacitor arrays come from the flat extraction. Units of one size whose plates stand within 3 um of each other form
+an array, except those placed inside a ``cap_group``, ``switched_cap`` or ``mim_bypass``, which carry no dummies. An
+array fails unless every grid position around its active units holds a dummy (a unit with both plates on one net)
+and no active unit sits on the outer row or column. A ring dummy whose only core neighbour is a spare dummy may
+therefore be missing, since no active unit loses a neighbour (``adv_cap_corner_spare``). The dummies must share one net, which must not be a plate net of
+an active unit and must reach a label of the top cell, so a dummy net that the parent leaves unwired fails. A
+``cap_array`` cell with fewer than two extracted units fails.
+
+The check reads every mag file of the hierarchy first, because Magic skips a bad or inverted rect without a word.
+A missing, empty, garbled or foreign-kit file, a Magic or Python step that fails or ends early, and a GDS with more
+than one top cell all fail.
+
+Known limits: a flattened ``cap_group`` column is judged as an array, the dummies' net is not compared with the
+``-dummy_net`` that the array was drawn with, and a single transistor outside a MOS primitive needs no ring. The
+cases are in ``tests/rings.test`` (planted layouts), ``tests/rings_geometry.test`` (GDS cases written by
+``tests/cases/rings/geometry_cases.py``) and ``tests/rings_adversary.test`` (the 21 adversary cases of
+``tests/cases/rings/make_adversary.tcl``, all passing).
 
 ``make test`` runs the check on every built test cell. The fault ``guard_ring_missing`` draws the pairs without
 their rings, and ``dummy_ring_missing`` draws the capacitor array without its dummies, to show that it fails.

@@ -77,19 +77,19 @@ proc rings {name} {
     set channel [open |[list [info nameofexecutable] [file join $root checks rings.tcl] [file join $folder $name.mag] << {} 2>@1] r]
     set output [string trimright [read $channel] \n]
     set code [expr {[catch {close $channel}] ? 1 : 0}]
-    return [list $code [lindex [split $output \n] 0]]
+    return [list $code [lindex [lsearch -all -inline -not [split $output \n] {* agrees with its devices}] 0]]
 }
 
 test mos_array-4.1 {nmos device in its p+ ring passes the ring check} -body {
     rings ring_nmos
-} -result {0 {rings: ring_nmos: instance xarray (mos_array) nmos ok}}
+} -result {0 {rings: ring_nmos: nmos gates at {1.23 1.33 2.89 5.77} in ring_nmos_xarray (mos_array) ok}}
 
 test mos_array-4.2 {nmos device with its ring taps erased fails the ring check} -body {
     rings ring_nmos_erased
-} -result {1 {rings: ring_nmos_erased: instance xarray (mos_array) nmos has no closed guard ring of psd}}
+} -result {1 {rings: ring_nmos_erased: nmos gates at {1.23 1.33 2.89 5.77} in ring_nmos_erased_xarray (mos_array) has no closed guard ring}}
 
 test mos_array-4.3 {pmos device with its n+ taps erased fails the ring check} -body {
     rings ring_pmos_erased
-} -result {1 {rings: ring_pmos_erased: instance xarray (mos_array) pmos has no closed guard ring of nsd in nwell}}
+} -result {1 {rings: ring_pmos_erased: pmos gates at {1.51 1.61 4.19 3.61} in ring_pmos_erased_xarray (mos_array) has no closed guard ring}}
 
 cleanupTests

@@ -57,183 +57,220 @@ proc write {name text} {
 
 test rings-1.1 {closed psd ring in the child passes} {
     check [case ring_ok]
-} {0 {rings: ring_ok: instance xpair (pair_centroid) nmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: ring_ok: cell pair_ring (pair_centroid) agrees with its devices
+rings: ring_ok: nmos gates at {5 5 7 7} in pair_ring (pair_centroid) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.2 {pair without any ring fails} {
     check [case ring_missing]
-} {1 {rings: ring_missing: instance xpair (pair_interdigitated) nmos has no closed guard ring of psd
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: ring_missing: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_missing: nmos gates at {5 5 7 7} in pair_bare (pair_interdigitated) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.3 {ring with a gap on its top side fails} {
     check [case ring_gap]
-} {1 {rings: ring_gap: instance xpair (pair_centroid) nmos has no closed guard ring of psd
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: ring_gap: cell pair_gap (pair_centroid) agrees with its devices
+rings: ring_gap: nmos gates at {5 5 7 7} in pair_gap (pair_centroid) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.4 {closed ring 7 um away fails the default distance} {
     check [case ring_far]
-} {1 {rings: ring_far: instance xpair (pair_interdigitated) nmos ring is farther than 5 um (inner edge 7 um from the gates)
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: ring_far: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_far: nmos gates at {0 0 2 2} in pair_bare (pair_interdigitated) ring is farther than 5 um (inner edge 7 um from the gates on the top)
+rings: 1 layouts, 1 failed"]
 
 test rings-1.5 {the same ring passes with the limit at its distance} {
     check -max_distance 7 [case ring_far]
-} {0 {rings: ring_far: instance xpair (pair_interdigitated) nmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: ring_far: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_far: nmos gates at {0 0 2 2} in pair_bare (pair_interdigitated) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.6 {the same ring fails with the limit 0.05 um short} {
-    lindex [check -max_distance 6.95 [case ring_far]] 0
-} 1
+    check -max_distance 6.95 [case ring_far]
+} [list 1 "rings: ring_far: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_far: nmos gates at {0 0 2 2} in pair_bare (pair_interdigitated) ring is farther than 6.95 um (inner edge 7 um from the gates on the top)
+rings: 1 layouts, 1 failed"]
 
 test rings-1.7 {ring drawn in the parent around a rotated child passes} {
     check [case ring_parent]
-} {0 {rings: ring_parent: instance xpair (pair_interdigitated) nmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: ring_parent: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_parent: nmos gates at {8 2.5 10 4.5} in pair_bare (pair_interdigitated) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.8 {left side 0.05 um past the limit fails} {
     check [case ring_edge_out]
-} {1 {rings: ring_edge_out: instance xpair (pair_interdigitated) nmos ring is farther than 5 um (inner edge 5.05 um from the gates)
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: ring_edge_out: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_edge_out: nmos gates at {0 0 2 2} in pair_bare (pair_interdigitated) ring is farther than 5 um (inner edge 5.05 um from the gates on the left)
+rings: 1 layouts, 1 failed"]
 
 test rings-1.9 {left side 0.05 um inside the limit passes} {
     check [case ring_edge_in]
-} {0 {rings: ring_edge_in: instance xpair (pair_interdigitated) nmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: ring_edge_in: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: ring_edge_in: nmos gates at {0 0 2 2} in pair_bare (pair_interdigitated) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.10 {pmos pair with an nsd ring in nwell passes} {
     check [case pmos_ok]
-} {0 {rings: pmos_ok: instance xpair (pair_centroid) pmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: pmos_ok: cell pmos_pair (pair_centroid) agrees with its devices
+rings: pmos_ok: pmos gates at {0 0 2 2} in pmos_pair (pair_centroid) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.11 {nsd ring outside any nwell fails} {
     check [case pmos_nowell]
-} {1 {rings: pmos_nowell: instance xpair (pair_centroid) pmos has no closed guard ring of nsd in nwell
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: pmos_nowell: cell pmos_pair_nowell (pair_centroid) agrees with its devices
+rings: pmos_nowell: pmos gates at {0 0 2 2} in pmos_pair_nowell (pair_centroid) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.12 {mirror with only its nmos ringed fails on pmos} {
     check [case mixed_n_ringed]
-} {1 {rings: mixed_n_ringed: instance xmirror (mirror_cascode) nmos ok, pmos has no closed guard ring of nsd in nwell
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: mixed_n_ringed: cell mirror_n_ringed (mirror_cascode) agrees with its devices
+rings: mixed_n_ringed: pmos gates at {0 10 2 12} in mirror_n_ringed (mirror_cascode) has no closed guard ring
+rings: mixed_n_ringed: nmos gates at {0 0 2 2} in mirror_n_ringed (mirror_cascode) ok
+rings: 1 layouts, 1 failed"]
 
 test rings-1.13 {mirror with only its pmos ringed fails on nmos} {
     check [case mixed_p_ringed]
-} {1 {rings: mixed_p_ringed: instance xmirror (mirror_cascode) nmos has no closed guard ring of psd, pmos ok
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: mixed_p_ringed: cell mirror_p_ringed (mirror_cascode) agrees with its devices
+rings: mixed_p_ringed: pmos gates at {0 10 2 12} in mirror_p_ringed (mirror_cascode) ok
+rings: mixed_p_ringed: nmos gates at {0 0 2 2} in mirror_p_ringed (mirror_cascode) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.14 {ring alone with no structure passes} {
     check [case no_structure]
 } {0 {rings: no_structure: no matched structure found
 rings: 1 layouts, 0 failed}}
 
-test rings-1.15 {child without the primitive property is not a structure} {
+test rings-1.15 {a ringed child without the primitive property is judged by its gates} {
     check [case plain_child]
-} {0 {rings: plain_child: no matched structure found
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: plain_child: nmos gates at {0 0 2 2} ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.16 {two instances with the bad one first fail} {
     check [case two_bad_first]
-} {1 {rings: two_bad_first: instance xbad (pair_interdigitated) nmos has no closed guard ring of psd
-rings: two_bad_first: instance xgood (pair_centroid) nmos ok
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: two_bad_first: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: two_bad_first: cell pair_ring (pair_centroid) agrees with its devices
+rings: two_bad_first: nmos gates at {0 0 2 2} in pair_ring (pair_centroid) ok
+rings: two_bad_first: nmos gates at {15 0 17 2} in pair_bare (pair_interdigitated) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.17 {two instances with the good one first fail} {
-    lindex [check [case two_good_first]] 0
-} 1
+    check [case two_good_first]
+} [list 1 "rings: two_good_first: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: two_good_first: cell pair_ring (pair_centroid) agrees with its devices
+rings: two_good_first: nmos gates at {0 0 2 2} in pair_ring (pair_centroid) ok
+rings: two_good_first: nmos gates at {15 0 17 2} in pair_bare (pair_interdigitated) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.18 {a structure cell checked on its own is judged} {
     check [case pair_ring]
-} {0 {rings: pair_ring: cell pair_ring (pair_centroid) nmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: pair_ring: cell pair_ring (pair_centroid) agrees with its devices
+rings: pair_ring: nmos gates at {0 0 2 2} in pair_ring (pair_centroid) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.19 {unknown primitive value fails} {
     check [case unknown_primitive]
-} {1 {rings: unknown_primitive: instance xpair (pair_bogus) has an unknown primitive value
+} [list 1 "rings: unknown_primitive: cell pair_unknown (pair_bogus) has an unknown primitive value
+rings: unknown_primitive: nmos gates at {0 0 2 2} has no closed guard ring
+rings: 1 layouts, 1 failed"]
+
+test rings-1.20 {cap array whose MiM has no plates fails as too few units to judge} {
+    check [case cap_only]
+} {1 {rings: cap_only: cell cap_mim (cap_array) holds 0 extracted cap_cmim units, too few to judge
+rings: cap_only: cell cap_mim (cap_array) agrees with its devices
 rings: 1 layouts, 1 failed}}
 
-test rings-1.21 {structure two levels down fails} {
+test rings-1.21 {a ringed structure two levels down is judged and passes} {
     check [case deep]
-} {1 {rings: deep: cell pair_ring (pair_centroid) is below the top level and is not checked
-rings: 1 layouts, 1 failed}}
+} [list 0 "rings: deep: cell pair_ring (pair_centroid) agrees with its devices
+rings: deep: nmos gates at {0 0 2 2} in pair_ring (pair_centroid) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.22 {real mirror with its ring taps erased fails} {
     check [case mirror_unringed]
-} {1 {rings: mirror_unringed: instance xmirror (mirror_cascode) nmos has no closed guard ring of psd
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: mirror_unringed: cell mirror_unringed_xmirror (mirror_cascode) agrees with its devices
+rings: mirror_unringed: nmos gates at {1.23 1.33 11.49 6.51} in mirror_unringed_xmirror (mirror_cascode) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.23 {real pmos mirror in its n-well ring passes} {
     check [case mirror_pmos_ringed]
-} {0 {rings: mirror_pmos_ringed: instance xmirror (mirror_cascode) pmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: mirror_pmos_ringed: cell mirror_pmos_ringed_xmirror (mirror_cascode) agrees with its devices
+rings: mirror_pmos_ringed: pmos gates at {1.51 1.61 11.77 6.79} in mirror_pmos_ringed_xmirror (mirror_cascode) ok
+rings: 1 layouts, 0 failed"]
 
-test rings-1.24 {resistor array without a ring passes as one that needs none} {
+test rings-1.24 {resistor array without a ring passes as one that holds no gate} {
     check [case res_only]
-} {0 {rings: res_only: instance xres (res_array) needs no ring
-rings: 1 layouts, 0 failed}}
-
-test rings-1.35 {a fixed cap group needs no ring} {
-    check [case capgroup_only]
-} {0 {rings: capgroup_only: instance xbase (cap_group) needs no ring
-rings: 1 layouts, 0 failed}}
-
-test rings-1.36 {a spiral with 45-degree turns needs no ring} {
-    check [case spiral_only]
-} {0 {rings: spiral_only: instance xspiral (spiral_octagon) needs no ring
+} {0 {rings: res_only: cell res_unit (res_array) agrees with its devices
 rings: 1 layouts, 0 failed}}
 
 test rings-1.25 {a resistor array beside a bare pair does not excuse the pair} {
     check [case res_and_pair]
-} {1 {rings: res_and_pair: instance xpair (pair_interdigitated) nmos has no closed guard ring of psd
-rings: res_and_pair: instance xres (res_array) needs no ring
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: res_and_pair: cell pair_bare (pair_interdigitated) agrees with its devices
+rings: res_and_pair: cell res_unit (res_array) agrees with its devices
+rings: res_and_pair: nmos gates at {0 0 2 2} in pair_bare (pair_interdigitated) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
-test rings-1.26 {a resistor array two levels down needs no ring either} {
+test rings-1.26 {a resistor array two levels down passes too} {
     check [case res_deep]
-} {0 {rings: res_deep: cell res_unit (res_array) is below the top level and needs no ring
+} {0 {rings: res_deep: cell res_unit (res_array) agrees with its devices
 rings: 1 layouts, 0 failed}}
-
-test rings-1.20 {cap array whose MiM has no plates fails as one that cannot be judged} {
-    check [case cap_only]
-} {1 {rings: cap_only: instance xcap (cap_array) cannot be judged (holds no cap_cmim unit)
-rings: 1 layouts, 1 failed}}
 
 test rings-1.27 {real cap array in its complete dummy ring passes} {
     check [case cap_ring_ok]
-} {0 {rings: cap_ring_ok: instance xcap (cap_array) dummy ring ok (3 active and 12 dummy units on 5 x 3)
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: cap_ring_ok: cell cap_ringed (cap_array) agrees with its devices
+rings: cap_ring_ok: cap array of 15 units at {20.01 0.6} dummy ring ok (3 active and 12 dummy units on 5 x 3)
+rings: 1 layouts, 0 failed"]
 
 test rings-1.28 {the same array with one ring dummy erased fails} {
     check [case cap_dummy_gone]
-} {1 {rings: cap_dummy_gone: instance xcap (cap_array) has no complete dummy ring (no unit at column 2 row 2)
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: cap_dummy_gone: cell cap_one_gone (cap_array) agrees with its devices
+rings: cap_dummy_gone: cap array of 14 units at {20.01 0.6} has no complete dummy ring (no unit at column 2 row 2)
+rings: 1 layouts, 1 failed"]
 
 test rings-1.29 {the same array with its whole ring erased fails} {
     check [case cap_ring_missing]
-} {1 {rings: cap_ring_missing: instance xcap (cap_array) has no complete dummy ring (active unit at column 0 row 0 on the outer edge, and 2 more)
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: cap_ring_missing: cell cap_unringed (cap_array) agrees with its devices
+rings: cap_ring_missing: cap array of 3 units at {15.69 4.9} has no complete dummy ring (active unit at column 0 row 0 on the outer edge, and 2 more)
+rings: 1 layouts, 1 failed"]
 
 test rings-1.30 {ring units whose plates are not tied together count as active and fail} {
     check [case cap_untied]
-} {1 {rings: cap_untied: instance xcap (cap_array) has no complete dummy ring (active unit at column 0 row 0 on the outer edge, and 11 more)
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: cap_untied: cell cap_ring_untied (cap_array) agrees with its devices
+rings: cap_untied: cap array of 15 units at {20.01 0.6} has no complete dummy ring (active unit at column 0 row 0 on the outer edge, and 11 more)
+rings: 1 layouts, 1 failed"]
 
-test rings-1.31 {a cap array two levels down is judged by its own ring} {
+test rings-1.31 {a cap array two levels down whose dummies reach no pin of the top fails} {
     check [case cap_deep]
-} {0 {rings: cap_deep: cell cap_ringed (cap_array) dummy ring ok (3 active and 12 dummy units on 5 x 3)
-rings: 1 layouts, 0 failed}}
+} [list 1 "rings: cap_deep: cell cap_ringed (cap_array) agrees with its devices
+rings: cap_deep: cap array of 15 units at {20.01 0.6} has its dummies on m5_46_220#, which no pin of the top reaches
+rings: 1 layouts, 1 failed"]
 
-test rings-1.32 {a pair two levels down in a hierarchy magic wrote with timestamps fails} {
+test rings-1.32 {a bare pair two levels down in a hierarchy magic wrote with timestamps fails} {
     check [case stamped_deep]
-} {1 {rings: stamped_deep: cell stamped_pair (pair_interdigitated) is below the top level and is not checked
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: stamped_deep: cell stamped_pair (pair_interdigitated) agrees with its devices
+rings: stamped_deep: nmos gates at {0.5 0 2.5 2} in stamped_pair (pair_interdigitated) has no closed guard ring
+rings: 1 layouts, 1 failed"]
 
 test rings-1.33 {switched-capacitor bit with its switch in a closed psd ring passes} {
     check [case switched_ok]
-} {0 {rings: switched_ok: instance xbit (switched_cap) nmos ok
-rings: 1 layouts, 0 failed}}
+} [list 0 "rings: switched_ok: cell switched_unit (switched_cap) agrees with its devices
+rings: switched_ok: nmos gates at {0 0 2 2} in switched_unit (switched_cap) ok
+rings: 1 layouts, 0 failed"]
 
 test rings-1.34 {switched-capacitor bit without a ring fails} {
     check [case switched_unringed]
-} {1 {rings: switched_unringed: instance xbit (switched_cap) nmos has no closed guard ring of psd
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: switched_unringed: cell switched_bare (switched_cap) agrees with its devices
+rings: switched_unringed: nmos gates at {0 0 2 2} in switched_bare (switched_cap) has no closed guard ring
+rings: 1 layouts, 1 failed"]
+
+test rings-1.35 {a fixed cap group needs no ring} {
+    check [case capgroup_only]
+} {0 {rings: capgroup_only: cell capgroup_unit (cap_group) agrees with its devices
+rings: 1 layouts, 0 failed}}
+
+test rings-1.36 {a spiral with 45-degree turns needs no ring} {
+    check [case spiral_only]
+} {0 {rings: spiral_only: cell spiral_unit (spiral_octagon) agrees with its devices
+rings: 1 layouts, 0 failed}}
 
 # unreadable input
 
@@ -244,7 +281,7 @@ rings: 1 layouts, 1 failed"]
 
 test rings-2.2 {garbled layout file fails before magic} {
     check [case garbled]
-} [list 1 "rings: garbled: garbled layout [case garbled] (unparsed rect on line 5: rect 0 0 100)
+} [list 1 "rings: garbled: garbled layout [case garbled] (unparsed line 5: rect 0 0 100)
 rings: 1 layouts, 1 failed"]
 
 test rings-2.3 {empty layout file fails} {
@@ -261,10 +298,10 @@ test rings-2.5 {missing child file fails} {
     list [lindex $result 0] [string match "*ghost_pair.mag couldn't be read*" [lindex $result 1]]
 } {1 1}
 
-test rings-2.6 {layout of another kit fails} {
+test rings-2.6 {layout of another kit fails before magic} {
     check [case nokit]
-} {1 {rings: nokit: magic could not read the layout (Cell nokit has technology "nokit", but current technology is "ihp-sg13g2")
-rings: 1 layouts, 1 failed}}
+} [list 1 "rings: nokit: garbled layout [case nokit] (layout of kit nokit, not ihp-sg13g2)
+rings: 1 layouts, 1 failed"]
 
 test rings-2.7 {magic missing fails} {
     with_env MAGIC [file join $scratch no_magic_here] {
@@ -329,242 +366,46 @@ test rings-3.3 {two passing layouts pass} {
     lindex [check [case ring_ok] [case pmos_ok]] 0
 } 0
 
-# closed loop geometry
-
-set square {{-300 -300 700 -200} {-300 600 700 700} {-300 -200 -200 600} {600 -200 700 600}}
-
-test rings-4.1 {closed ring 200 units out} {
-    rings::judge {0 0 400 400} $square {} 0 1000
-} {ok 200}
-
-test rings-4.2 {gap equal to the limit passes} {
-    rings::judge {0 0 400 400} $square {} 0 200
-} {ok 200}
-
-test rings-4.3 {gap one unit past the limit fails} {
-    rings::judge {0 0 400 400} $square {} 0 199
-} {far 200}
-
-test rings-4.4 {removing one side opens the ring} {
-    rings::judge {0 0 400 400} [lrange $square 0 2] {} 0 1000
-} open
-
-test rings-4.5 {sides meeting only at corner points leave a gap} {
-    set corners {{-200 -300 600 -200} {-200 600 600 700} {-300 -200 -200 600} {600 -200 700 600}}
-    rings::judge {0 0 400 400} $corners {} 0 1000
-} open
-
-test rings-4.6 {one-unit slit opens the ring} {
-    set slit {{-300 -300 700 -200} {-300 600 199 700} {200 600 700 700} {-300 -200 -200 600} {600 -200 700 600}}
-    rings::judge {0 0 400 400} $slit {} 0 1000
-} open
-
-test rings-4.7 {worst side on the left is reported} {
-    set wide {{-900 -300 700 -200} {-900 600 700 700} {-900 -200 -800 600} {600 -200 700 600}}
-    rings::judge {0 0 400 400} $wide {} 0 1000
-} {ok 800}
-
-test rings-4.8 {worst side on the right is reported} {
-    set wide {{-300 -300 1300 -200} {-300 600 1300 700} {-300 -200 -200 600} {1200 -200 1300 600}}
-    rings::judge {0 0 400 400} $wide {} 0 1000
-} {ok 800}
-
-test rings-4.9 {worst side on the bottom past the limit} {
-    set low {{-300 -1300 700 -1200} {-300 600 700 700} {-300 -1200 -200 600} {600 -1200 700 600}}
-    rings::judge {0 0 400 400} $low {} 0 1000
-} {far 1200}
-
-test rings-4.10 {worst side on the top past the limit} {
-    set high {{-300 -300 700 -200} {-300 1600 700 1700} {-300 -200 -200 1600} {600 -200 700 1600}}
-    rings::judge {0 0 400 400} $high {} 0 1000
-} {far 1200}
-
-test rings-4.11 {the inner of two rings counts} {
-    set outer {{-2300 -2300 2700 -2200} {-2300 2600 2700 2700} {-2300 -2200 -2200 2600} {2600 -2200 2700 2600}}
-    rings::judge {0 0 400 400} [concat $outer $square] {} 0 1000
-} {ok 200}
-
-test rings-4.12 {an open inner ring falls back to the far outer one} {
-    set outer {{-2300 -2300 2700 -2200} {-2300 2600 2700 2700} {-2300 -2200 -2200 2600} {2600 -2200 2700 2600}}
-    rings::judge {0 0 400 400} [concat $outer [lrange $square 0 2]] {} 0 1000
-} {far 2200}
-
-test rings-4.13 {tap needing a well without any well is open} {
-    rings::judge {0 0 400 400} $square {} 1 1000
-} open
-
-test rings-4.14 {well covering the whole ring closes it} {
-    rings::judge {0 0 400 400} $square {{-500 -500 900 900}} 1 1000
-} {ok 200}
-
-test rings-4.15 {well missing the right side opens it} {
-    rings::judge {0 0 400 400} $square {{-500 -500 600 900}} 1 1000
-} open
-
-test rings-4.16 {tap stripe across the gate box still seeds both halves} {
-    rings::judge {0 0 400 400} [concat $square {{150 -200 250 600}}] {} 0 1000
-} {ok 200}
-
-# geometry helpers
-
-test rings-5.1 {bbox of unequal rects in both orders} {
-    list [rings::bbox {{0 0 10 10} {-5 2 3 20}}] [rings::bbox {{-5 2 3 20} {0 0 10 10}}]
-} {{-5 0 10 20} {-5 0 10 20}}
-
-test rings-5.2 {rotated placement} {
-    rings::transform_box {0 0 400 400} {0 -1 2000 1 0 500}
-} {1600 500 2000 900}
-
-test rings-5.3 {mirrored placement} {
-    rings::transform_box {-100 0 500 400} {-1 0 1000 0 1 0}
-} {500 0 1100 400}
-
-test rings-5.4 {rects at half-lambda scale keep their values} {
-    set mag [rings::read_mag [write half.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< nmos >>\nrect 0 0 100 400\n<< end >>\n"]]
-    rings::rects_of $mag nmos 2
-} {{0 0 100 400}}
-
-test rings-5.5 {rects at lambda scale are doubled} {
-    set mag [rings::read_mag [write whole.mag "magic\ntech ihp-sg13g2\n<< nmos >>\nrect 0 0 50 200\n<< end >>\n"]]
-    rings::rects_of $mag nmos 2
-} {{0 0 100 400}}
-
-test rings-5.6 {rect off the internal grid fails} {
-    set mag [rings::read_mag [write fine.mag "magic\ntech ihp-sg13g2\nmagscale 1 4\n<< nmos >>\nrect 0 0 1 4\n<< end >>\n"]]
-    list [catch {rings::rects_of $mag nmos 2} message] $message
-} {1 {rect 0 0 1 4 of nmos is off the internal grid}}
-
-test rings-5.7 {mag without the header fails} {
-    list [catch {rings::read_mag [write noheader.mag "tech ihp-sg13g2\n<< end >>\n"]} message] $message
-} {1 {line 1 is not the magic header: tech ihp-sg13g2}}
-
-test rings-5.8 {mag without the end line fails} {
-    list [catch {rings::read_mag [write noend.mag "magic\ntech ihp-sg13g2\n<< nmos >>\nrect 0 0 1 1\n"]} message] $message
-} {1 {no << end >> line}}
-
-test rings-5.9 {unknown keyword fails} {
-    list [catch {rings::read_mag [write keyword.mag "magic\ntech ihp-sg13g2\npolygon 0 0\n<< end >>\n"]} message] $message
-} {1 {unparsed line 3: polygon 0 0}}
-
-test rings-5.10 {inverted rect fails} {
-    list [catch {rings::read_mag [write inverted.mag "magic\ntech ihp-sg13g2\n<< nmos >>\nrect 10 0 0 10\n<< end >>\n"]} message] $message
-} {1 {inverted rect on line 4: rect 10 0 0 10}}
-
-test rings-5.11 {missing mag fails} {
-    catch {rings::read_mag [file join $scratch none.mag]}
-} 1
-
-test rings-5.13 {a 45-degree piece is kept apart from the rects} {
-    set mag [rings::read_mag [write tri.mag "magic\ntech ihp-sg13g2\n<< metal7 >>\nrect 0 0 10 10\ntri 10 0 20 10 se\n<< end >>\n"]]
-    list [dict get $mag rects] [dict get $mag tris]
-} {{metal7 {{0 0 10 10}}} {metal7 {{10 0 20 10}}}}
-
-test rings-5.14 {a tri without its direction fails} {
-    list [catch {rings::read_mag [write tri_short.mag "magic\ntech ihp-sg13g2\n<< metal7 >>\ntri 10 0 20 10\n<< end >>\n"]} message] $message
-} {1 {unparsed tri on line 4: tri 10 0 20 10}}
-
-test rings-5.15 {a 45-degree tap piece cannot be judged, one on another layer is left out} {
-    set mag [rings::read_mag [write tri_tap.mag "magic\ntech ihp-sg13g2\n<< psubdiff >>\nrect 0 0 10 10\n<< metal7 >>\ntri 10 0 20 10 nw\n<< end >>\n"]]
-    set other [rings::rects_of $mag psubdiff 1]
-    set tap [rings::read_mag [write tri_tap2.mag "magic\ntech ihp-sg13g2\n<< psubdiff >>\nrect 0 0 10 10\ntri 10 0 20 10 nw\n<< end >>\n"]]
-    list $other [catch {rings::rects_of $tap psubdiff 1} message] $message
-} {{{0 0 10 10}} 1 {psubdiff has 45-degree pieces, which this check cannot judge}}
-
-test rings-5.12 {use block with its transform and array} {
-    set mag [rings::read_mag [write uses.mag "magic\ntech ihp-sg13g2\nuse a xa\narray 0 1 10 0 0 0\ntransform 0 1 5 -1 0 6\nbox 0 0 1 1\n<< end >>\n"]]
-    dict get $mag uses xa
-} {cell a transform {0 1 5 -1 0 6} array 1}
-
 # result lines
 
-proc results {cells args} {
-    global scratch
-    set lines [list [list rings-top top]]
-    foreach {cell level prim} $cells {
-        lappend lines [list rings-cell $cell $level $prim]
-        if {$prim ne {} && $level ne "deep"} {
-            lappend lines [list rings-gates $cell [file join $scratch gates_$cell.mag]]
-        }
-    }
-    lappend lines [list rings-flat [file join $scratch flat.mag]]
-    lappend lines [list rings-uses [file join $scratch top.mag]]
-    lappend lines {rings-scale 100 200}
-    lappend lines rings-done
-    foreach {from to} $args {
-        set lines [lmap line $lines {expr {$line eq $from ? $to : $line}}]
-    }
-    return [lsearch -all -inline -not $lines {}]
-}
-
-write gates_good.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< nmos >>\nrect 0 0 400 400\n<< end >>\n"
-write gates_bad.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< nmos >>\nrect 0 0 400 400\n<< end >>\n"
-write flat.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< psubdiff >>\nrect -300 -300 700 -200\nrect -300 600 700 700\nrect -300 -200 -200 600\nrect 600 -200 700 600\n<< end >>\n"
-write top.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\nuse good xgood\ntransform 1 0 0 0 1 0\nbox 0 0 400 400\nuse bad xbad\ntransform 1 0 5000 0 1 0\nbox 0 0 400 400\n<< end >>\n"
-
-test rings-6.1 {good instance before bad fails} {
-    rings::judge_layout top [results {top top {} good child pair_centroid bad child pair_centroid}] $scratch
-} {0 {{rings: top: instance xgood (pair_centroid) nmos ok} {rings: top: instance xbad (pair_centroid) nmos has no closed guard ring of psd}}}
-
-test rings-6.2 {bad instance before good fails} {
-    write top_swapped.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\nuse bad xbad\ntransform 1 0 5000 0 1 0\nbox 0 0 400 400\nuse good xgood\ntransform 1 0 0 0 1 0\nbox 0 0 400 400\n<< end >>\n"
-    set lines [results {top top {} bad child pair_centroid good child pair_centroid} \
-        [list rings-uses [file join $scratch top.mag]] [list rings-uses [file join $scratch top_swapped.mag]]]
-    lindex [rings::judge_layout top $lines $scratch] 0
-} 0
-
-test rings-6.3 {missing done line fails} {
-    set lines [results {top top {}} rings-done {}]
-    rings::judge_layout top $lines $scratch
-} [list 0 [list "rings: top: no result line from magic (see $scratch)"]]
-
-test rings-6.4 {missing scale line fails} {
-    set lines [results {top top {}} {rings-scale 100 200} {}]
-    lindex [rings::judge_layout top $lines $scratch] 0
-} 0
-
-test rings-6.5 {scale that is not a whole ratio fails} {
-    set lines [results {top top {}} {rings-scale 100 200} {rings-scale 100 150}]
-    rings::judge_layout top $lines $scratch
-} {0 {{rings: top: magic reported a bad scale (100 150)}}}
-
-test rings-6.6 {error line from magic fails} {
-    set lines [concat {{rings-error {no such cell}}} [results {top top {}}]]
-    rings::judge_layout top $lines $scratch
+test rings-6.1 {error line from magic fails} {
+    rings::judge_layout top [case ring_ok] {{rings-error {no such cell}}} $scratch
 } {0 {{rings: top: magic stopped (no such cell)}}}
 
-test rings-6.7 {arrayed structure fails} {
-    write top_array.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\nuse good xgood\narray 0 1 500 0 0 0\ntransform 1 0 0 0 1 0\nbox 0 0 400 400\n<< end >>\n"
-    set lines [results {top top {} good child pair_centroid} \
-        [list rings-uses [file join $scratch top.mag]] [list rings-uses [file join $scratch top_array.mag]]]
-    rings::judge_layout top $lines $scratch
-} {0 {{rings: top: instance xgood (pair_centroid) is an array, which this check cannot place}}}
+test rings-6.2 {missing done line fails} {
+    rings::judge_layout top [case ring_ok] [list [list rings-gds [file join $scratch top.gds]] {rings-ext top.ext}] $scratch
+} [list 0 [list "rings: top: no result line from magic (see $scratch)"]]
 
-test rings-6.8 {use of a cell magic did not report fails} {
-    lindex [rings::judge_layout top [results {top top {} good child pair_centroid}] $scratch] 0
-} 0
+test rings-6.3 {missing GDS line fails} {
+    rings::judge_layout top [case ring_ok] {{rings-ext top.ext} rings-done} $scratch
+} [list 0 [list "rings: top: no result line from magic (see $scratch)"]]
 
-test rings-6.9 {unreadable flat output fails} {
-    set lines [results {top top {} good child pair_centroid bad child pair_centroid} \
-        [list rings-flat [file join $scratch flat.mag]] [list rings-flat [file join $scratch gone.mag]]]
-    lindex [rings::judge_layout top $lines $scratch] 0
-} 0
+test rings-6.4 {a GDS that is not there stops the geometry step} {
+    set result [rings::judge_layout top [case ring_ok] [list [list rings-gds [file join $scratch gone.gds]] \
+        [list rings-ext [file join $scratch gone.ext]] rings-done] $scratch]
+    list [lindex $result 0] [string match "*the geometry step failed*" [lindex $result 1 0]]
+} {0 1}
 
-write top_caps.mag "magic\ntech ihp-sg13g2\nmagscale 1 2\nuse good xgood\ntransform 1 0 0 0 1 0\nbox 0 0 400 400\n<< end >>\n"
+test rings-6.5 {a geometry step that prints nothing fails} {
+    set fake [write silent_python "#!/bin/sh\nexit 0\n"]
+    file attributes $fake -permissions 0755
+    with_env PYTHON_EXE $fake {
+        check [case ring_ok]
+    }
+} {1 {rings: ring_ok: the geometry step stopped early
+rings: 1 layouts, 1 failed}}
 
-proc cap_results {args} {
-    global scratch
-    set lines [results {top top {} good child cap_array} \
-        [list rings-uses [file join $scratch top.mag]] [list rings-uses [file join $scratch top_caps.mag]]]
-    return [concat [lsearch -all -inline -not $lines {rings-gates *}] $args]
-}
+test rings-6.6 {no python for the geometry step fails} {
+    with_env PYTHON_EXE [file join $scratch no_python_here] {
+        check [case ring_ok]
+    }
+} [list 1 "rings: ring_ok: python not found ([file join $scratch no_python_here])
+rings: 1 layouts, 1 failed"]
 
-test rings-6.10 {cap array with no extraction from magic fails} {
-    rings::judge_layout top [cap_results] $scratch
-} {0 {{rings: top: instance xgood (cap_array) is missing from the magic output}}}
-
-test rings-6.11 {cap array whose extraction file is gone fails} {
-    rings::judge_layout top [cap_results [list rings-caps good [file join $scratch gone.ext]]] $scratch
-} [list 0 [list "rings: top: instance xgood (cap_array) cannot be judged (cannot read [file join $scratch gone.ext])"]]
+test rings-6.7 {a child with an inverted rect, which magic reads without a word, fails} {
+    check [case garbled_child]
+} [list 1 "rings: garbled_child: garbled layout [file join $cases pair_short.mag] (inverted rect on line 6: rect 400 0 300 400)
+rings: 1 layouts, 1 failed"]
 
 # dummy rings from unit lists {x y w l top bottom} in um
 
@@ -634,6 +475,28 @@ test rings-7.10 {no unit at all cannot be judged} {
     list [catch {rings::judge_caps {}} message] $message
 } {1 {holds no cap_cmim unit}}
 
+
+test rings-7.11 {dummies on two nets fail in either order of the units} {
+    set units [grid_units 3 3 {1,1}]
+    lset units 0 4 VDD
+    lset units 0 5 VDD
+    list [rings::judge_caps $units] [rings::judge_caps [lreverse $units]]
+} {{0 {has dummies on 2 nets (VDD, VSS)}} {0 {has dummies on 2 nets (VDD, VSS)}}}
+
+test rings-7.12 {dummies on the active units' top plate fail} {
+    set units [lmap unit [grid_units 3 3 {1,1}] {
+        expr {[lindex $unit 4] eq "VSS" ? [lreplace $unit 4 5 T T] : $unit}
+    }]
+    rings::judge_caps $units
+} {0 {has its dummies on T, a plate net of its active units}}
+
+test rings-7.13 {dummies on a net that no pin names fail} {
+    set units [lmap unit [grid_units 3 3 {1,1}] {
+        expr {[lindex $unit 4] eq "VSS" ? [lreplace $unit 4 5 m5_46_220# m5_46_220#] : $unit}
+    }]
+    rings::judge_caps $units
+} {0 {has its dummies on m5_46_220#, which no pin of the top reaches}}
+
 # extraction files
 
 set header "timestamp 1\nversion 8.3\ntech ihp-sg13g2\nstyle ngspice()\nscale 1000 1 0.5\n"
@@ -667,5 +530,27 @@ test rings-8.5 {a line with an open quote fails} {
 test rings-8.6 {a missing extraction file fails} {
     catch {rings::read_ext [file join $scratch none.ext]}
 } 1
+
+# cap units into arrays
+
+test rings-9.1 {units 3 um apart form one array, 3.01 um apart two} {
+    set near {{0 0 6 6 T A} {9 0 6 6 T B}}
+    set far {{0 0 6 6 T A} {9.01 0 6 6 T B}}
+    list [llength [rings::cap_arrays $near]] [llength [rings::cap_arrays $far]]
+} {1 2}
+
+test rings-9.2 {a unit of another size stands apart in either order} {
+    set units {{0 0 6 6 T A} {7 0 5 6 T B}}
+    list [lmap array [rings::cap_arrays $units] {llength $array}] \
+        [lmap array [rings::cap_arrays [lreverse $units]] {llength $array}]
+} {{1 1} {1 1}}
+
+test rings-9.3 {a chain of neighbours is one array} {
+    llength [rings::cap_arrays {{0 0 2 2 T A} {4 0 2 2 T A} {8 0 2 2 T A} {12 0 2 2 T A}}]
+} 1
+
+test rings-9.4 {a unit whose centre is on a box edge is inside it, one 0.01 um past is not} {
+    list [rings::inside_any {0 0 2 2 T A} {{1 1 5 5}}] [rings::inside_any {0 0 2 2 T A} {{1.01 1 5 5}}]
+} {1 0}
 
 cleanupTests

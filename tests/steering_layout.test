@@ -59,15 +59,15 @@ proc rings {cell} {
     global root folder
     set command [list [info nameofexecutable] [file join $root checks rings.tcl] [file join $folder $cell.mag]]
     set code [catch {exec {*}$command 2>@1} output]
-    return [list $code [lindex [split $output \n] 0]]
+    return [list $code [lindex [lsearch -all -inline -not [split $output \n] {* agrees with its devices}] 0]]
 }
 
 test steering_layout-3.1 {the ring check passes the array in its ring} -body {
     rings steering_ring_kept
-} -result {0 {rings: steering_ring_kept: instance xsteer (steering_array) nmos ok}}
+} -result {0 {rings: steering_ring_kept: nmos gates at {1.23 2.65 14.11 4.65} in steering_ring_kept_xsteer (steering_array) ok}}
 
 test steering_layout-3.2 {the ring check fails the array whose ring is left out} -body {
     rings steering_ring_erased
-} -result {1 {rings: steering_ring_erased: instance xsteer (steering_array) nmos has no closed guard ring of psd}}
+} -result {1 {rings: steering_ring_erased: nmos gates at {1.23 2.65 14.11 4.65} in steering_ring_erased_xsteer (steering_array) has no closed guard ring}}
 
 cleanupTests
