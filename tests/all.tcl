@@ -1,5 +1,5 @@
-set options {-tests tests -pending signoff/pending -cells cells -layouts build/mag -rings 1}
-set usage "usage: tclsh tests/all.tcl ?-tests DIR? ?-pending FILE? ?-cells DIR? ?-layouts DIR? ?-rings 0|1?"
+set options {-tests tests -pending signoff/pending -cells cells -blocks lna -layouts build/mag -rings 1}
+set usage "usage: tclsh tests/all.tcl ?-tests DIR? ?-pending FILE? ?-cells DIR? ?-blocks DIRS? ?-layouts DIR? ?-rings 0|1?"
 if {[llength $argv] % 2} {
     puts stderr $usage
     exit 2
@@ -86,6 +86,14 @@ if {[dict get $options -rings]} {
     set cells [lsort [glob -nocomplain -directory [dict get $options -cells] *_test.tcl]]
     if {![llength $cells]} {
         record rings:suite "no cell script in [dict get $options -cells]"
+    }
+    # the blocks' layout scripts, all but their lists of parts
+    foreach folder [dict get $options -blocks] {
+        foreach script [lsort [glob -nocomplain -directory $folder *.tcl]] {
+            if {![string match *_parts.tcl $script]} {
+                lappend cells $script
+            }
+        }
     }
     foreach script $cells {
         set cell [file rootname [file tail $script]]
