@@ -5,6 +5,8 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 CELLS := $(patsubst cells/%.tcl,%,$(wildcard cells/*_test.tcl))
+LNA := $(patsubst lna/%.tcl,%,$(filter-out lna/lna_parts.tcl,$(wildcard lna/*.tcl)))
+STEPS := flow/build.tcl flow/gdsstep.py flow/extblock.py flow/inductor.py
 LIBRARY := $(wildcard lib/*.tcl)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(wildcard cells/benches/*.sp lna/benches/*.sp ldo/benches/*.sp)
@@ -14,19 +16,27 @@ SPIRALS := $(patsubst cells/%.spice,%,$(shell grep -l -i -w inductor2 cells/*_te
 
 .PHONY: layout extract test signoff sim clean
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(LNA:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%.tcl cells/build.tcl cells/gdsstep.py cells/extblock.py cells/inductor.py $(LIBRARY)
-	@mkdir -p build/layout
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) cells/build.tcl </dev/null >build/layout/$*.out 2>&1
-	@grep -q '^layout $*: written' build/layout/$*.out || { grep '^layout' build/layout/$*.out; rm -f $@; exit 1; }
-	$(PYTHON_EXE) cells/extblock.py $@ || { rm -f $@; exit 1; }
-	$(PYTHON_EXE) cells/inductor.py $@ || { rm -f $@; exit 1; }
+# a script DIR/NAME.tcl draws cell NAME, and the folder reaches flow/build.tcl as SOURCE
+define build_layout
+@mkdir -p build/layout
+CELL=$* SOURCE=$(<D) magic -dnull -noconsole -rcfile $(MAGICRC) flow/build.tcl </dev/null >build/layout/$*.out 2>&1
+@grep -q '^layout $*: written' build/layout/$*.out || { grep '^layout' build/layout/$*.out; rm -f $@; exit 1; }
+$(PYTHON_EXE) flow/extblock.py $@ || { rm -f $@; exit 1; }
+$(PYTHON_EXE) flow/inductor.py $@ || { rm -f $@; exit 1; }
+endef
+
+build/gds/%.gds: cells/%.tcl $(STEPS) $(LIBRARY)
+	$(build_layout)
+
+build/gds/%.gds: lna/%.tcl $(STEPS) $(LIBRARY)
+	$(build_layout)
 
 extract: $(SPIRALS:%=build/extract/%.spice)
 
-build/extract/%.spice: build/gds/%.gds cells/%.spice cells/extract.tcl analysis/spiral.tcl checks/common.tcl
-	tclsh cells/extract.tcl $*
+build/extract/%.spice: build/gds/%.gds cells/%.spice flow/extract.tcl analysis/spiral.tcl checks/common.tcl
+	tclsh flow/extract.tcl $* -schematics cells
 
 test: layout extract
 	tclsh tests/all.tcl

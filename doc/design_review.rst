@@ -101,7 +101,7 @@ path was built, and its effect was simulated.
        TopMetal2) roughly doubles it, and the substrate loss is dropped. A reported Q of 8 is really about 4.
      - ``make extract`` scales the extracted resistance by the model's skin-effect factor at the band frequency and
        keeps the substrate-loss branch of the model beside the extracted capacitance.
-     - ``cells/extract.tcl`` multiplies Magic's resistance by the skin factor (1.985 at 2.3 GHz) and puts the
+     - ``flow/extract.tcl`` multiplies Magic's resistance by the skin factor (1.985 at 2.3 GHz) and puts the
        model's substrate branch in series with Magic's capacitance at each end (``tests/extract.test``, cases
        extract-6.2 and extract-6.5). On copies of the extracted ``spiral_test`` netlist, the bench read Q = 21.9 with
        the DC resistance and no substrate branch, 15.4 with the DC resistance alone and 9.4 with both.

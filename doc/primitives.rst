@@ -483,7 +483,7 @@ joined, so ``-nets {{T M} {M B}}`` is a divider tapped at M.
      - the ring's left side, 0.36 um wide
 
  Magic writes rppd without the EXTBlock layer
-(111/0), so ``make layout`` runs ``cells/extblock.py`` on every GDS. It covers each rppd body (PolyRes, pSD and
+(111/0), so ``make layout`` runs ``flow/extblock.py`` on every GDS. It covers each rppd body (PolyRes, pSD and
 SalBlock, without nSD) and its heads with EXTBlock by 0.18 um and fills gaps under 0.31 um, as the kit's rules
 require. Magic also needs the layer to read an rppd back from GDS, so LVS depends on this step.
 
@@ -742,7 +742,7 @@ Spiral
 ``spiral_octagon NAME ?options?`` draws an octagonal spiral on TopMetal2. The turns run inward, each turn-to-turn
 jog passes on TopMetal1 between two TopVia2 arrays, and the inner end leaves on a TopMetal1 underpass. The kit's
 inductor marker layers are added, so that the kit's KLayout LVS deck extracts the cell as inductor2 with its w, s, d
-and nr_r. Magic has no layer for some of these markers, so ``make layout`` adds them with ``cells/inductor.py`` after
+and nr_r. Magic has no layer for some of these markers, so ``make layout`` adds them with ``flow/inductor.py`` after
 Magic writes the GDS, in the same way as EXTBlock. A keep-out of ``-clearance`` um around the outer turn is kept free
 of other metal. The diameter is the inner diameter across the flats, the kit's d.
 
@@ -882,6 +882,42 @@ fingers at the row ends (steering array), the pmos bias array {4 4 7 1} centres 
 cascode-gate stack XNC1 and XNC2 are diodes (``mos_array`` with the gate on the drain), and the load array's switches
 have their source on VSS, the body (``switched_cap``). The schematic uses inverters and series nmos switches only, so
 no transmission gate was drawn.
+
+Layout flow
+-----------
+
+``make layout`` builds every test cell script ``cells/NAME_test.tcl`` and every layout script ``lna/NAME.tcl``
+except the parts list ``lna/lna_parts.tcl`` into ``build/gds/NAME.gds`` and ``build/mag/NAME.mag``. A layout script
+``DIR/NAME.tcl`` draws cell NAME into the empty cell that Magic holds open. A script added to ``lna/`` is built with
+no change to the Makefile. The folder ``flow/`` holds the steps that ``cells/``, ``lna/`` and the LDO share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - step
+     - role
+   * - ``flow/build.tcl``
+     - the Magic driver, run as ``CELL=NAME SOURCE=DIR magic -dnull -noconsole -rcfile KIT.magicrc flow/build.tcl``.
+       It loads the package ``primitives``, sources ``DIR/NAME.tcl`` and writes the Magic views and the GDS.
+   * - ``flow/extblock.py``
+     - EXTBlock over every rppd body (see Resistor array), run on each GDS after Magic
+   * - ``flow/inductor.py``
+     - the kit's inductor markers over every spiral keep-out (see Spiral), run after ``flow/extblock.py``
+   * - ``flow/gdsstep.py``
+     - reading and writing of a GDS, shared by the KLayout steps
+   * - ``flow/extract.tcl``
+     - the netlist of a cell that holds a spiral (see Spiral), run by ``make extract`` as ``tclsh flow/extract.tcl
+       CELL -schematics cells``. ``-schematics`` names the folder of ``CELL.spice`` and defaults to ``cells/``.
+   * - ``flow/picture.py``
+     - a PNG picture of a GDS
+
+``flow/picture.py`` draws the top cell of a GDS with every level of its hierarchy shown and writes it as a PNG. It
+is run as ``$PYTHON_EXE flow/picture.py LAYOUT.gds OUT.png ?WIDTH_PX?``. The width defaults to 800 px, and the height
+follows the cell's proportions. The colours come from the kit's KLayout layer properties, the ``.lyp`` file nearest
+the top of ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`` (``tech/sg13g2.lyp``), or from KLayout's defaults where the
+kit has none. A missing or unreadable GDS, a bad width or a wrong argument count stops the step with one line and a
+non-zero exit. ``make layout`` does not run it, and ``tests/picture.test`` checks it on ``pair_centroid_test``.
 
 Test cells
 ----------

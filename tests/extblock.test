@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set step [file join $root cells extblock.py]
+set step [file join $root flow extblock.py]
 set maker [file join $root tests cases extblock_cases.py]
 set scratch [file join $root build tests extblock]
 file delete -force $scratch

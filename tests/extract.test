@@ -7,7 +7,7 @@ set cases [file join $root tests cases extract]
 set folder [file join $root build tests extract]
 file delete -force $folder
 file mkdir $folder
-source [file join $root cells extract.tcl]
+source [file join $root flow extract.tcl]
 
 proc case {name} {
     file join $::cases $name
@@ -184,12 +184,12 @@ test extract-5.7 {a failed cell leaves no netlist and the command fails} -body {
     set channel [open $path w]
     puts $channel stale
     close $channel
-    set code [catch {exec [info nameofexecutable] [file join $root cells extract.tcl] apart -mag $cases -schematics $cases -to $folder 2>@1}]
+    set code [catch {exec [info nameofexecutable] [file join $root flow extract.tcl] apart -mag $cases -schematics $cases -to $folder 2>@1}]
     list $code [file exists $path]
 } -result {1 0}
 
 test extract-5.8 {no cell named is a usage error} -body {
-    catch {exec [info nameofexecutable] [file join $root cells extract.tcl] 2>@1}
+    catch {exec [info nameofexecutable] [file join $root flow extract.tcl] 2>@1}
     lindex $::errorCode 2
 } -result 2
 

@@ -39,7 +39,7 @@ set landed [glob -nocomplain -directory [file join $folder pins] *.gds]
 set extents {}
 if {[llength $layouts]} {
     foreach step {extblock inductor} {
-        catch {exec -ignorestderr $python [file join $root cells $step.py] {*}$layouts {*}$landed}
+        catch {exec -ignorestderr $python [file join $root flow $step.py] {*}$layouts {*}$landed}
     }
     catch {exec -ignorestderr $python [file join $root tests cases geometry extents.py] {*}$layouts {*}$landed} found
     foreach line [split $found \n] {

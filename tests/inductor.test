@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set step [file join $root cells inductor.py]
+set step [file join $root flow inductor.py]
 set maker [file join $root tests cases spiral_cases.py]
 set scratch [file join $root build tests inductor]
 file delete -force $scratch

@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set folder [file join $root build tests spiral_bench]
 file delete -force $folder
 file mkdir $folder
-source [file join $root cells extract.tcl]
+source [file join $root flow extract.tcl]
 
 # the extracted netlist, written here so the suite does not lean on make extract
 set built [catch {extract::cell spiral_test [dict create -mag [file join $root build mag] \

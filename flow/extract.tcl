@@ -539,7 +539,7 @@ proc extract::cell {cell options} {
 proc extract::main {argv} {
     variable root
     variable frequency
-    set usage "usage: tclsh cells/extract.tcl CELL ... \[-mag DIR\] \[-schematics DIR\] \[-to DIR\] \[-model SCRIPT\] \[-tech FILE\] \[-resistors FILE\] \[-freq HZ\]"
+    set usage "usage: tclsh flow/extract.tcl CELL ... \[-mag DIR\] \[-schematics DIR\] \[-to DIR\] \[-model SCRIPT\] \[-tech FILE\] \[-resistors FILE\] \[-freq HZ\]"
     set options [dict create -mag [file join $root build mag] -schematics [file join $root cells] \
         -to [file join $root build extract] -model [file join $root analysis spiral.tcl] -tech "" -resistors "" -freq $frequency]
     set cells {}

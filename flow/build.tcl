@@ -3,13 +3,18 @@ lappend auto_path [file join $root lib]
 package require primitives
 
 set cell $env(CELL)
+if {![info exists env(SOURCE)]} {
+    puts "layout $cell: failed: SOURCE is not set"
+    quit -noprompt
+}
+set script [file join $root $env(SOURCE) $cell.tcl]
 file mkdir [file join $root build mag] [file join $root build gds]
 cd [file join $root build mag]
 file delete {*}[glob -nocomplain $cell.mag ${cell}_*.mag]
 load $cell -silent
 box 0 0 0 0
 
-if {[catch {source [file join $root cells $cell.tcl]} message]} {
+if {[catch {source $script} message]} {
     puts "layout $cell: failed: $message"
     quit -noprompt
 }

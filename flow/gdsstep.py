@@ -28,7 +28,7 @@ def write_layout(layout, path, suffix):
 def main(name, step, arguments):
     """Run step on every layout named. It returns the line to print and raises ValueError where a layout fails."""
     if len(arguments) < 1:
-        print(f"usage: {name}.py LAYOUT.gds ...", file=sys.stderr)
+        print(f"usage: flow/{name}.py LAYOUT.gds ...", file=sys.stderr)
         return 2
     status = 0
     for path in arguments:

@@ -18,22 +18,24 @@ On a fresh machine, from the repository root:
 last line of its output, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, which `make signoff` prints after the run.
 
-Other targets are `make layout` (GDS in build/gds, Magic views in build/mag), `make extract` (the netlist of each
-cell that holds a spiral, in build/extract, on which that cell is signed off) and `make sim BENCH=pair`, which runs
-one bench on the schematic in its own folder under build/sim.
+Other targets are `make layout` (GDS in build/gds and Magic views in build/mag, from every `cells/*_test.tcl` and
+every layout script in `lna/`), `make extract` (the netlist of each cell that holds a spiral, in build/extract, on
+which that cell is signed off) and `make sim BENCH=pair`, which runs one bench on the schematic in its own folder
+under build/sim.
 
 The tools are those of the machine: Magic, ngspice, KLayout and netgen, tclsh 8.6 with tcllib, and the IHP SG13G2 kit
 under `$PDK_ROOT` (default /opt/pdk). `make layout` adds the EXTBlock layer over every rppd body and the inductor
-markers over every spiral with KLayout Python steps, run by `$PYTHON_EXE` (default python3), which must have the
-klayout module. `.ci/run` installs the Debian packages it needs and runs `make layout extract`, `make test` and
-`make signoff`.
+markers over every spiral with the KLayout Python steps in `flow/`, run by `$PYTHON_EXE` (default python3), which must
+have the klayout module. `.ci/run` installs the Debian packages it needs and runs `make layout extract`, `make test`
+and `make signoff`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `lib/` | the package `primitives` |
-| `cells/` | a test cell for each primitive: layout script `NAME.tcl` and schematic `NAME.spice`, benches in `cells/benches/`, the Magic driver and the GDS and extraction steps |
+| `cells/` | a test cell for each primitive: layout script `NAME.tcl` and schematic `NAME.spice`, benches in `cells/benches/` |
+| `flow/` | the steps that `cells/`, `lna/` and the LDO share: the Magic driver, the GDS steps, the spiral extraction and the picture step |
 | `lna/` | the LNA: schematic `lna.spice`, benches in `lna/benches/`, the band plan in `lna/analysis/` |
 | `models/` | the inductor2 model for simulation, written by `analysis/spiral.tcl` |
 | `analysis/` | hand analyses in tclsh |
