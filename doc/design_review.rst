@@ -66,8 +66,11 @@ Findings of the first review
      - medium
      - ``make extract`` writes the spiral netlists after ``make layout``, and layout faults rebuild with it.
      - ``.ci/run`` runs ``make layout extract``, ``make signoff`` depends on ``extract``, and ``spiral_test`` passes
-       lvs and pex on ``build/extract/spiral_test.spice`` in ``signoff run signoff/primitives.toml``. The LNA's
-       layout faults will name ``build = "make layout extract"``.
+       lvs and pex on ``build/extract/spiral_test.spice`` in ``signoff run signoff/primitives.toml``. The LNA is drawn
+       as ``lna_core`` (``lna/lna_core.tcl``, no spirals), which passes drc, lvs and pex in ``signoff run
+       signoff/lna.toml``, and its layout faults ``cascode_gate_open`` and ``cex_unit_short`` name ``build = "make
+       layout extract"`` and are caught by lvs on the rebuilt GDS. The block ``lna`` with its spirals and its
+       ``extracted =`` netlist is still to be drawn.
    * - DR8
      - A wildcard pending row such as ``lna:*`` would hide a regression in a row that once passed.
      - medium

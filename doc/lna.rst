@@ -605,7 +605,85 @@ Faults
      - bypass1_step_db (60 to 65 dB)
 
 The gain entry of ``finger_count_halved`` is caught by 0.5 dB only, so a change that raises the gain at ss_hot in band
-0 can lose it. Both patches touch ``lna/lna.spice`` alone, and the layout halves come with the layout.
+0 can lose it. ``bypass1_dead`` also routes the fixed stage-1 unit's gate to the S1A track in ``lna/lna_core.tcl``, so
+that it is still caught once the block is signed after extraction. The layout half of ``finger_count_halved`` comes
+with the whole block's layout.
+
+Core layout
+-----------
+
+``lna_core`` is drawn by ``lna/lna_core.tcl`` from the 49 parts of ``lna/lna_parts.tcl``, one library call for each
+structure of the schematic (the primitives manual lists them). ``make layout`` builds it into
+``build/gds/lna_core.gds`` with the steps of ``flow/``. The parts stand in two rows on either side of one routing
+channel. The devices and two of the resistors sit below it with their pins facing up, and every capacitor, capacitor
+bit and the two long bias resistors sit above it with their pins facing down. Every net with two or more pins has a
+Metal4 track in the channel, spanning only its own pins, and tracks whose spans do not overlap share a height. Each pin
+reaches its track by a stub on its own layer, Metal3 from a trunk, Metal5 from a capacitor's bottom-plate tab and
+TopMetal1 from a top-plate strip, so a stub crosses the other tracks without touching them. Ring and control pins are
+first lifted to Metal3 by a via stack. Parts of the upper row are slid right until none of their Metal3 stubs lies
+within 1 um of one from the lower row. VDD runs along the foot of the channel and VSS along its top, each 12 um wide.
+Only the 16 ports of ``lna_core`` keep their labels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - group
+     - parts
+     - lower row, x in um
+     - upper row, x in um
+   * - bias
+     - both mirrors, VCAS stack, replicas, RB1, VCAS and replica bypasses
+     - 0 to 145.6
+     - 0 to 81.0
+   * - stage 1
+     - M1, stage-1 cascode, R1, the Cex base and bits, CC
+     - 149.6 to 263.1
+     - 85.0 to 228.5
+   * - stage 2
+     - replicas of M3 and M4, M3, stage-2 cascode, RB3, the load bits, CO
+     - 267.1 to 364.0
+     - 240.0 to 409.8
+   * - mode and code lines
+     - six inverters, six buffers, their bypasses
+     - 368.0 to 488.9
+     - 413.8 to 769.8
+
+The lower row spans y = -10.3 to 0 um and the upper row starts at 51.8 um. Between them the channel holds VDD at 8.0
+um, 16 shared signal tracks at 1.4 um pitch and VSS at 43.8 um. The cell is 777.8 x 114.4 um, and sign-off reports an
+area of 89,017 um2 (``lna_core.area_um2``, run of ``signoff run signoff/lna.toml`` at the commit that added this
+section). The picture below was written by ``flow/picture.py build/gds/lna_core.gds doc/lna_core.png 900``.
+
+.. image:: lna_core.png
+
+In that run ``lna_core`` passes drc (the kit's KLayout deck), lvs (111 devices and 50 nets after parallel merging,
+matched uniquely by netgen) and pex, and the ring check in ``make test`` finds every MOS structure of the core in its
+ring. Two layout faults are each judged on a GDS rebuilt with ``make layout extract``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - fault
+     - change to ``lna/lna_core.tcl``
+     - caught by
+   * - cascode_gate_open
+     - the stage-1 cascode's VCAS pin gets no stub, so its fixed unit's gates float
+     - lvs of lna_core
+   * - cex_unit_short
+     - a TopVia1 stack and a TopMetal1 bar join the bottom plate of Cex bit 0's unit to its top-plate strip
+     - lvs of lna_core
+
+Known weaknesses of the core layout:
+
+- The library joins each net of a device on one 0.3 um Metal2 strap across its fingers and one 0.3 um Metal3 trunk.
+  M1 and the stage-1 cascode carry about 4.5 mA on D0, and M3 and the stage-2 cascode about 7 mA on D3, VSS and, in
+  the bypass modes, VDD, well past what 0.3 um of these metals should carry. Only the channel's VDD and VSS rails are
+  sized for the 12 mA. Straps and trunks sized for a net's current are not built in the library, and no check here
+  judges current density, so this stays open.
+- The RFIN track runs about 104 um from RB1 to M1's gate trunk under the Cex bits, and LS about 90 um. The input path
+  is compact but not symmetric about M1.
+- The core is a long strip (about 7 to 1). The spirals of the next step will sit above it.
 
 Special cases
 -------------

@@ -5,7 +5,8 @@ mirrors, rppd arrays, cap_cmim arrays, switched-capacitor bits and an octagonal 
 the Tcl package `primitives` that places the kit's own device generators, straps them on metal and labels its pins,
 so a mirror, pair or capacitor array no longer has to be redrawn by hand for every RF block. The library is proved
 by a multi-band 1.85 to 2.8 GHz LNA and a capless 1.5 to 1.2 V LDO built from it. The LNA is designed and judged
-on the schematic so far (doc/lna.rst), and the LDO is still to come.
+on the schematic so far, and its core without the spirals is drawn and passes DRC, LVS and extraction
+(doc/lna.rst). The LDO is still to come.
 
 ## Use
 
@@ -36,7 +37,7 @@ and `make signoff`.
 | `lib/` | the package `primitives` |
 | `cells/` | a test cell for each primitive: layout script `NAME.tcl` and schematic `NAME.spice`, benches in `cells/benches/` |
 | `flow/` | the steps that `cells/`, `lna/` and the LDO share: the Magic driver, the GDS steps, the spiral extraction and the picture step |
-| `lna/` | the LNA: schematic `lna.spice`, benches in `lna/benches/`, the band plan in `lna/analysis/` |
+| `lna/` | the LNA: schematic `lna.spice`, the core's layout script `lna_core.tcl` and its parts `lna_parts.tcl`, benches in `lna/benches/`, the band plan in `lna/analysis/` |
 | `models/` | the inductor2 model for simulation, written by `analysis/spiral.tcl` |
 | `analysis/` | hand analyses in tclsh |
 | `checks/` | the ring check, the simulation driver and the helpers that the tclsh scripts share |
