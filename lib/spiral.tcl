@@ -173,6 +173,8 @@ proc primitives::spiral_octagon {name args} {
         paint_rect via6 {*}[lmap value $box {expr {$value * $grid}}]
     }
 
+    # the nets on LA and LB, for the extraction that replaces the spiral's metal
+    property nets $nets
     set placed [place_child $parent $child $name spiral_octagon $origin]
     lassign [dict get $placed offset] dx dy
 

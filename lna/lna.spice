@@ -216,6 +216,6 @@ XCE2 E2 VSS cap_cmim w=26u l=26u
 * the core with the stage-1 and stage-2 load spirals
 .subckt lna RFIN LS RFOUT IREF CEX0 CEX1 CEX2 CL0 CL1 CL2 BYP1 BYP2 VDD VSS
 XCORE RFIN LS RFOUT IREF CEX0 CEX1 CEX2 CL0 CL1 CL2 BYP1 BYP2 VDD VSS D1 D2 lna_core
-XL1 VDD D1 VSS inductor2 w=7u s=2.1u d=200u nr_r=6
+XL1 VDD D1 VSS inductor2 w=5u s=2.1u d=150u nr_r=7
 XL2 VDD D2 VSS inductor2 w=12u s=2.1u d=180u nr_r=3
 .ends

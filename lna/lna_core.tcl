@@ -102,11 +102,11 @@ proc metal3_xs {stubs} {
 }
 
 # first pass: sizes, pins and stubs of every part at the origin
-set cell [cellname list self]
+set core_cell [cellname list self]
 set sizes {}
 set local {}
 foreach name [concat $upper $lower] {
-    load ${cell}_probe -silent
+    load ${core_cell}_probe -silent
     set drawn [draw_part $name {0 0}]
     lassign [dict get $drawn bbox] x1 y1 x2 y2
     dict set sizes $name [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
@@ -114,11 +114,11 @@ foreach name [concat $upper $lower] {
         [expr {$name in $upper ? "down" : "up"}]]
 }
 foreach name [cellname list allcells] {
-    if {[string match ${cell}_probe* $name]} {
+    if {[string match ${core_cell}_probe* $name]} {
         cellname delete $name -noprompt
     }
 }
-load $cell -silent
+load $core_cell -silent
 
 # lower row, tops on one line
 set lower_top 0.0
