@@ -797,6 +797,53 @@ the paper's typical error as quoted there. No worked numeric example of either e
 textbook comparison of the model stays a listed miss (``miss:spiral_model:spiral_model-6.1``). The model is held to
 the kit PCell's own inductance estimate within 10 % and to the Wheeler expression within 6 %.
 
+Second calculation: Greenhouse's summation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh analysis/greenhouse.tcl -turns N -width W -spacing S -inner D`` computes the inductance a second way, by the
+method of Greenhouse (Design of Planar Rectangular Microelectronic Inductors, IEEE Trans. Parts, Hybrids and
+Packaging, 1974) carried over to the octagon, and prints it beside the current-sheet value and their ratio. The path
+is the centre line of the geometry that ``spiral_shapes`` draws, cut into straight segments at the octagon's
+corners. L is the sum of every segment's self inductance as a straight bar of rectangular section and the mutual
+inductance of every pair of segments, from Grover's formulas for straight conductors (Inductance Calculations):
+parallel filaments of equal or unequal length with any offset, and filaments in one plane at an angle, meeting or
+not. Each mutual term takes its sign from the two currents, so opposite sides subtract, and perpendicular pairs give
+none. The pairs at 45 and 135 degrees carry about a quarter of the total.
+
+The path includes the TopMetal1 jogs between the turns, the TopMetal1 underpass from the inner turn and the
+TopMetal2 lead from the outer turn, both leads out to the keep-out edge of a 30 um clearance, where the ports begin.
+The leads and the underpass add 0.07 nH to ``spiral_test``. The thicknesses are those of the kit's stack file, 3 um
+for TopMetal2 and 2 um for TopMetal1. The parallel pairs are filaments on the centre lines, without Greenhouse's
+geometric mean distance of two strips, and the pairs of TopMetal1 and TopMetal2 at an angle are taken in one plane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - spiral
+     - turns, w, s, d (um)
+     - current sheet
+     - Greenhouse
+     - difference
+   * - XL1 of ``lna/lna.spice``, stage 1 load
+     - 6, 7, 2.1, 200
+     - 14.71 nH
+     - 13.94 nH
+     - -5.2 %
+   * - XL2 of ``lna/lna.spice``, stage 2 tank
+     - 3, 12, 2.1, 180
+     - 3.378 nH
+     - 3.172 nH
+     - -6.1 %
+   * - ``spiral_test``
+     - 3, 15, 2.1, 216
+     - 4.043 nH
+     - 3.807 nH
+     - -5.8 %
+
+Each row is ``tclsh analysis/greenhouse.tcl`` with the row's values, and ``tests/greenhouse.test`` holds every
+spiral of the LNA netlist and ``spiral_test`` to 10 % of the current-sheet value.
+
 Sign-off path
 ~~~~~~~~~~~~~
 
@@ -1394,6 +1441,11 @@ The extracted Q is lower than the model's because Magic finds more capacitance t
 against 128 fF of plate capacitance in the model) and the vias add resistance. The Q margin at ss_hot is thin, and the kit's
 metal resistance follows only temperature across the corners, so a TopMetal2 at the high end of its sheet range
 would miss the goal. A wider conductor would raise Q, but the least inner diameter for the underpass then grows.
+
+The model's R, and the extracted R scaled by its skin factor, have the skin effect but no current crowding across the
+width, which sets in near 330 MHz for 15 um of TopMetal2 (Kuhn and Ibrahim, Analysis of Current Crowding Effects in
+Multiturn Spiral Inductors, IEEE Trans. MTT 2001). The Q figures above are therefore likely overstated
+at 2.3 GHz.
 
 Ring check
 ----------
