@@ -14,6 +14,12 @@ BENCHES := $(wildcard cells/benches/*.sp lna/benches/*.sp ldo/benches/*.sp)
 # cells whose schematic holds a spiral, signed off on the netlist that make extract writes
 SPIRALS := $(patsubst cells/%.spice,%,$(shell grep -l -i -w inductor2 cells/*_test.spice))
 
+# lna cells whose own schematic lna/NAME.spice holds a spiral in .subckt NAME
+LNA_SPIRALS := $(sort $(shell awk 'FNR == 1 {name = FILENAME; sub(/.*\//, "", name); sub(/\.spice$$/, "", name)} \
+	tolower($$1) == ".subckt" {inside = tolower($$2) == tolower(name)} tolower($$1) == ".ends" {inside = 0} \
+	inside && $$1 !~ /^\*/ && tolower($$0) ~ /[ \t]inductor2([ \t]|$$)/ {print name}' \
+	/dev/null $(wildcard $(LNA:%=lna/%.spice))))
+
 .PHONY: layout extract test signoff sim clean
 
 layout: $(CELLS:%=build/gds/%.gds) $(LNA:%=build/gds/%.gds)
@@ -33,10 +39,13 @@ build/gds/%.gds: cells/%.tcl $(STEPS) $(LIBRARY)
 build/gds/%.gds: lna/%.tcl $(STEPS) $(LIBRARY)
 	$(build_layout)
 
-extract: $(SPIRALS:%=build/extract/%.spice)
+extract: $(SPIRALS:%=build/extract/%.spice) $(LNA_SPIRALS:%=build/extract/%.spice)
 
 build/extract/%.spice: build/gds/%.gds cells/%.spice flow/extract.tcl analysis/spiral.tcl checks/common.tcl
 	tclsh flow/extract.tcl $* -schematics cells
+
+build/extract/%.spice: build/gds/%.gds lna/%.spice flow/extract.tcl analysis/spiral.tcl checks/common.tcl
+	tclsh flow/extract.tcl $* -schematics lna
 
 test: layout extract
 	tclsh tests/all.tcl

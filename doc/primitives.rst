@@ -800,12 +800,23 @@ the kit PCell's own inductance estimate within 10 % and to the Wheeler expressio
 Sign-off path
 ~~~~~~~~~~~~~
 
-Magic sees a spiral as one wire from LA to LB, so ``spiral_test`` is signed on the netlist that ``make extract``
-writes to ``build/extract/spiral_test.spice`` (``extracted =`` in ``signoff/primitives.toml``). It holds an inductor2
-instance with ``parasitics=0`` and the formula inductance, the resistance that Magic extracts from the spiral's metal
-and vias multiplied by the skin-effect factor at 2.3 GHz, and at each end half of the capacitance that Magic extracts
-to substrate, in series with the model's substrate branch. signoff's lvs extracts the inductor2 with the kit's KLayout
-deck.
+Magic sees a spiral as one wire from LA to LB, so a cell that holds spirals is signed on the netlist that ``make
+extract`` writes to ``build/extract/CELL.spice`` (``extracted =`` in the signoff configuration). ``make extract``
+writes it for ``spiral_test`` and for each LNA cell whose own schematic ``lna/CELL.spice`` holds an inductor2
+instance, at present ``lna``. A cell may hold any number of spirals beside other devices. Every child cell with the
+property ``primitive spiral_octagon`` is a spiral, and its property ``nets`` names the nets on LA and LB. Each
+spiral is matched to the schematic's inductor2 instance with the same first two nets. A spiral without such an
+instance, or an instance without such a spiral, stops the extraction.
+
+Each spiral cell is extracted alone as a flat copy. Its netlist holds an inductor2 instance with ``parasitics=0`` and
+the formula inductance, the resistance that Magic extracts from the spiral's metal and TopVia2 cuts multiplied by the
+skin-effect factor at 2.3 GHz, and at each end half of the capacitance that Magic extracts to substrate, in series
+with the model's substrate branch. The rest of the cell is a copy of the top cell without its spiral instances,
+flattened and extracted with ``ext2spice lvs`` and every parasitic capacitance. Its devices and capacitors enter the
+netlist as Magic writes them, with Magic's substrate node under the spirals' substrate net. The labels on the lead
+ends in the top cell name the nets where the rest meets each spiral, so a lead end without its label stops the
+extraction, as does an inductor keep-out outside the spiral cells. signoff's lvs extracts the inductor2 with the
+kit's KLayout deck.
 
 Via stacks and pins
 -------------------
@@ -907,8 +918,9 @@ no change to the Makefile. The folder ``flow/`` holds the steps that ``cells/``,
    * - ``flow/gdsstep.py``
      - reading and writing of a GDS, shared by the KLayout steps
    * - ``flow/extract.tcl``
-     - the netlist of a cell that holds a spiral (see Spiral), run by ``make extract`` as ``tclsh flow/extract.tcl
-       CELL -schematics cells``. ``-schematics`` names the folder of ``CELL.spice`` and defaults to ``cells/``.
+     - the netlist of a cell that holds spirals and other devices (see Spiral), run by ``make extract`` as ``tclsh
+       flow/extract.tcl CELL -schematics cells`` for test cells and with ``-schematics lna`` for LNA cells.
+       ``-schematics`` names the folder of ``CELL.spice`` and defaults to ``cells/``.
    * - ``flow/picture.py``
      - a PNG picture of a GDS
 

@@ -14,9 +14,10 @@ namespace eval extract {
         {First line in file} {Unrecognized layer} {^Error}
     }
 
-    # The spiral's metal is one net to Magic, so its resistance is taken from
-    # the lumped value that Magic works out from each layer's area and
-    # perimeter, and the TopVia2 cuts are listed for their contact resistance.
+    # Each spiral's metal is one net to Magic, so its cell is extracted alone:
+    # its resistance is the lumped value that Magic works out from each layer's
+    # area and perimeter, and its TopVia2 cuts are listed for their contact
+    # resistance. The rest of the cell is extracted flat without the spirals.
     variable magic_script {
 addpath {%MAG%}
 if {[catch {load {%CELL%} -silent} message]} {
@@ -25,29 +26,77 @@ if {[catch {load {%CELL%} -silent} message]} {
 }
 select top cell
 expand
-flatten {%CELL%_flat}
-load {%CELL%_flat}
-select top cell
-extract do local
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o {%CELL%_flat.spice}
 
-# keep-out of the spiral
-box -10000um -10000um 10000um 10000um
-select area inductor
-if {[llength [lindex [what -list] 0]]} {
-    puts "extract-keepout [select bbox]"
+# spiral instances of the top cell
+set spirals {}
+foreach instance [instance list children] {
+    set child [instance list celldef $instance]
+    if {[cellname property $child primitive] eq "spiral_octagon"} {
+        select cell $instance
+        set bbox [select bbox]
+        puts "extract-spiral [list $instance $child [cellname property $child nets] $bbox]"
+        lappend spirals $instance $child $bbox
+    }
 }
 select clear
 
-cif see VIA6
-for {set index 1} {$index <= [feedback count]} {incr index} {
-    feedback find $index
-    puts "extract-cut [box values]"
+proc extract_flat {name} {
+    select top cell
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice -o $name.spice
 }
-feedback clear
+
+# each spiral cell alone
+foreach child [lsort -unique [lmap {instance child bbox} $spirals {set child}]] {
+    load $child -silent
+    select top cell
+    flatten ${child}_alone
+    load ${child}_alone -silent
+    extract_flat ${child}_alone
+
+    box -10000um -10000um 10000um 10000um
+    select area inductor
+    if {[llength [lindex [what -list] 0]]} {
+        puts "extract-keepout [list $child [select bbox]]"
+    }
+    select clear
+    cif see VIA6
+    for {set index 1} {$index <= [feedback count]} {incr index} {
+        feedback find $index
+        puts "extract-cut [list $child [box values]]"
+    }
+    feedback clear
+}
+
+# the rest of the cell, flat without its spirals
+load {%CELL%} -silent
+foreach {instance child bbox} $spirals {
+    select cell $instance
+    delete
+}
+select top cell
+flatten {%CELL%_rest}
+load {%CELL%_rest} -silent
+extract_flat {%CELL%_rest}
+
+# keep-out outside the spiral cells
+box -10000um -10000um 10000um 10000um
+select area inductor
+if {[llength [lindex [what -list] 0]]} {
+    puts "extract-stray [select bbox]"
+}
+select clear
+
+# labels over each spiral's place, among them those on its lead ends
+foreach {instance child bbox} $spirals {
+    box values {*}[lmap value $bbox {format %sum $value}]
+    select area
+    puts "extract-labels [list $instance [lsort -unique [lmap label [lindex [what -list] 1] {lindex $label 0}]]]"
+    select clear
+}
 puts "extract-done"
 quit -noprompt
 }
@@ -67,7 +116,7 @@ proc extract::spice_number {text} {
     return [expr {double($value)}]
 }
 
-# ports of the cell and its one inductor2 instance
+# ports of the cell and its inductor2 instances
 proc extract::schematic {path cell} {
     set text [read_text $path "schematic"]
     set lines {}
@@ -81,7 +130,7 @@ proc extract::schematic {path cell} {
     }
     set inside 0
     set ports {}
-    set spirals {}
+    set found {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -93,39 +142,43 @@ proc extract::schematic {path cell} {
         } elseif {$inside && [string match x* $first]} {
             set plain [lsearch -all -inline -not -glob $words *=*]
             if {[string tolower [lindex $plain end]] eq "inductor2"} {
-                lappend spirals [list [lindex $words 0] [lrange $plain 1 end-1] [lsearch -all -inline -glob $words *=*]]
+                lappend found [list [lindex $words 0] [lrange $plain 1 end-1] [lsearch -all -inline -glob $words *=*]]
             }
         }
     }
     if {![llength $ports]} {
         error "$path holds no .subckt $cell with ports"
     }
-    if {[llength $spirals] != 1} {
-        error "$path: $cell holds [llength $spirals] inductor2 instances, and make extract handles exactly one"
+    if {![llength $found]} {
+        error "$path: $cell holds no inductor2 instance"
     }
-    lassign [lindex $spirals 0] name nets assignments
-    if {[llength $nets] != 3} {
-        error "$path: $name has [llength $nets] nets, and inductor2 takes LA, LB and the substrate"
-    }
-    set values {}
-    foreach assignment $assignments {
-        lassign [split $assignment =] key value
-        dict set values [string tolower $key] $value
-    }
-    set sizes {}
-    foreach key {w s d nr_r} {
-        if {![dict exists $values $key]} {
-            error "$path: $name has no $key"
+    set spirals {}
+    foreach entry $found {
+        lassign $entry name nets assignments
+        if {[llength $nets] != 3} {
+            error "$path: $name has [llength $nets] nets, and inductor2 takes LA, LB and the substrate"
         }
-        if {[catch {spice_number [dict get $values $key]} value]} {
-            error "$path: $name has $key = [dict get $values $key], which $value"
+        set values {}
+        foreach assignment $assignments {
+            lassign [split $assignment =] key value
+            dict set values [string tolower $key] $value
         }
-        dict set sizes $key $value
+        set sizes {}
+        foreach key {w s d nr_r} {
+            if {![dict exists $values $key]} {
+                error "$path: $name has no $key"
+            }
+            if {[catch {spice_number [dict get $values $key]} value]} {
+                error "$path: $name has $key = [dict get $values $key], which $value"
+            }
+            dict set sizes $key $value
+        }
+        if {[dict get $sizes nr_r] != round([dict get $sizes nr_r]) || [dict get $sizes nr_r] < 1} {
+            error "$path: $name has nr_r = [dict get $values nr_r], not a whole number of turns"
+        }
+        lappend spirals [dict create name $name nets $nets values $values sizes $sizes]
     }
-    if {[dict get $sizes nr_r] != round([dict get $sizes nr_r]) || [dict get $sizes nr_r] < 1} {
-        error "$path: $name has nr_r = [dict get $values nr_r], not a whole number of turns"
-    }
-    return [dict create ports $ports name $name nets $nets values $values sizes $sizes]
+    return [dict create ports $ports spirals $spirals]
 }
 
 # skin factor and the substrate branch of one side from the spiral model
@@ -223,17 +276,44 @@ proc extract::run_magic {mag cell folder} {
     if {[lsearch -exact [split $text \n] extract-done] < 0} {
         error "magic stopped before the end (see [file join $folder magic.out])"
     }
-    set keepout {}
-    set cuts {}
+    set spirals {}
+    set cells {}
+    set stray {}
+    set labels {}
     foreach line [split $text \n] {
-        if {[regexp {^extract-keepout (.*)$} $line -> box]} {
-            set keepout $box
-        } elseif {[regexp {^extract-cut (.*)$} $line -> box]} {
-            lappend cuts $box
+        if {![regexp {^extract-(spiral|keepout|cut|stray|labels) (.*)$} $line -> kind fields]} {
+            continue
+        }
+        switch -- $kind {
+            spiral {
+                lassign $fields instance child nets bbox
+                lappend spirals [dict create instance $instance cell $child nets $nets bbox $bbox]
+                dict set cells $child [dict create ext [file join $folder ${child}_alone.ext] \
+                    spice [file join $folder ${child}_alone.spice] keepout {} cuts {}]
+            }
+            keepout - cut {
+                lassign $fields child box
+                if {![dict exists $cells $child]} {
+                    error "magic reports a $kind of $child, which is no spiral cell of $cell"
+                }
+                if {$kind eq "keepout"} {
+                    dict set cells $child keepout $box
+                } else {
+                    set cuts [dict get $cells $child cuts]
+                    dict set cells $child cuts [lappend cuts $box]
+                }
+            }
+            stray {
+                set stray $fields
+            }
+            labels {
+                lassign $fields instance names
+                dict set labels $instance $names
+            }
         }
     }
-    return [dict create ext [file join $folder ${cell}_flat.ext] spice [file join $folder ${cell}_flat.spice] \
-        keepout $keepout cuts $cuts]
+    return [dict create spirals $spirals cells $cells stray $stray labels $labels \
+        rest [dict create ext [file join $folder ${cell}_rest.ext] spice [file join $folder ${cell}_rest.spice]]]
 }
 
 # nodes of a Magic .ext file with their lumped resistance, capacitance and
@@ -412,23 +492,137 @@ proc extract::capacitors {path} {
     return $found
 }
 
-proc extract::netlist {cell spice figures parts source} {
-    dict with parts {}
-    set name [dict get $spice name]
-    lassign [dict get $spice nets] la lb sub
-    set series ${name}_series
+# name of the substrate node in a Magic .ext file
+proc extract::substrate {path} {
+    set text [read_text $path "Magic extraction"]
+    if {![regexp -line {^substrate "([^"]+)"} $text -> name]} {
+        error "$path names no substrate node"
+    }
+    return $name
+}
+
+# the one node of a spiral cell extracted alone
+proc extract::spiral_node {ext where} {
+    set pieces [lsearch -all -inline -not -exact [dict keys [dict get $ext nodes]] [dict get $ext substrate]]
+    if {![llength $pieces]} {
+        error "Magic finds no metal in $where"
+    }
+    if {[llength $pieces] > 1} {
+        error "Magic finds the metal of $where in [llength $pieces] pieces, so the spiral is open"
+    }
+    return [lindex $pieces 0]
+}
+
+# each layout spiral with the schematic instance on the same LA and LB, in the schematic's order
+proc extract::match {cell spirals drawn} {
+    set used {}
+    foreach layout $drawn {
+        set nets [dict get $layout nets]
+        set instance [dict get $layout instance]
+        if {[llength $nets] != 2} {
+            error "spiral $instance of $cell has the nets property '$nets', not LA and LB"
+        }
+        set hit -1
+        set index 0
+        foreach spiral $spirals {
+            set ends [lrange [dict get $spiral nets] 0 1]
+            if {![dict exists $used $index] && [string equal -nocase $ends [join $nets]]} {
+                set hit $index
+                break
+            }
+            incr index
+        }
+        if {$hit < 0} {
+            error "spiral $instance of $cell joins [join $nets { and }], and no inductor2 of its schematic does"
+        }
+        dict set used $hit $layout
+    }
+    set pairs {}
+    set index 0
+    foreach spiral $spirals {
+        if {![dict exists $used $index]} {
+            set ends [lrange [dict get $spiral nets] 0 1]
+            error "[dict get $spiral name] of the schematic joins [join $ends { and }], and no spiral of the layout of $cell does"
+        }
+        lappend pairs [list $spiral [dict get $used $index]]
+        incr index
+    }
+    return $pairs
+}
+
+# device and capacitor lines of Magic's flat netlist, the substrate node under the name sub
+proc extract::rest {path substrate sub} {
+    # each card with the file's line that it starts on
+    set lines {}
+    set row 0
+    foreach line [split [read_text $path "Magic netlist"] \n] {
+        incr row
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $row $line]
+        }
+    }
+    set substrates [list $substrate [string trimright $substrate !]]
+    set kept {}
+    set nodes {}
+    set devices {}
+    set farads 0.0
+    foreach card $lines {
+        lassign $card row line
+        # Magic marks a floating node in a comment after the card
+        set words [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
+        set first [string tolower [lindex $words 0]]
+        if {![llength $words] || [string index $first 0] eq "*" || $first in {.subckt .ends .end}} {
+            continue
+        }
+        set plain [lsearch -all -inline -not -glob $words *=*]
+        set assigned [lsearch -glob $words *=*]
+        set ordered [expr {$assigned < 0 || $assigned == [llength $plain]}]
+        if {![regexp {^[crlxmdq]} $first] || [llength $plain] < 4 || !$ordered} {
+            error "$path:$row: '[string trim $line]' is no device or capacitor card"
+        }
+        # nodes lie between the name and the value or model
+        for {set index 1} {$index < [llength $plain] - 1} {incr index} {
+            set node [lindex $words $index]
+            if {$node in $substrates} {
+                lset words $index $sub
+            }
+            dict set nodes [string tolower [lindex $words $index]] 1
+        }
+        if {[string index $first 0] eq "c"} {
+            if {[catch {spice_number [lindex $plain end]} value]} {
+                error "$path:$row: capacitor value '[lindex $plain end]' is not a number"
+            }
+            set farads [expr {$farads + $value}]
+        }
+        lappend devices $first
+        lappend kept [join $words]
+    }
+    return [dict create lines $kept nodes [dict keys $nodes] devices $devices farads $farads]
+}
+
+# a node name that no other node of the netlist has
+proc extract::fresh {name registry} {
+    upvar 1 $registry taken
+    while {[dict exists $taken [string tolower $name]]} {
+        append name _
+    }
+    dict set taken [string tolower $name] 1
+    return $name
+}
+
+proc extract::spiral_lines {part} {
+    dict with part {}
+    set name [dict get $spiral name]
+    lassign [dict get $spiral nets] la lb sub
     set assignments {}
-    dict for {key value} [dict get $spice values] {
+    dict for {key value} [dict get $spiral values] {
         if {$key ne "parasitics"} {
             lappend assignments $key=$value
         }
     }
-
-    set lines [list "* $cell, extracted by the project from $source" \
-        "* $name: Magic's metal [format %.4g $metal] ohm and [llength $vias] TopVia2 arrays [format %.4g $via] ohm at dc,\
-skin factor [format %.4g [dict get $figures skin_factor]] at [format %.4g $frequency] Hz" \
-        ".subckt $cell [join [dict get $spice ports]]" \
-        "$name $la $series $sub inductor2 [join $assignments] parasitics=0" \
+    set lines [list "$name $la $series $sub inductor2 [join $assignments] parasitics=0" \
         "R${name} $series $lb [format %.6g $resistance] tc1=$tc"]
 
     # each end takes half of every capacitance, the substrate's through the model's substrate branch
@@ -438,7 +632,7 @@ skin factor [format %.4g [dict get $figures skin_factor]] at [format %.4g $frequ
         foreach end [list $la $lb] side {a b} {
             set value [format %.6g [expr {$farads / 2}]]
             if {$other eq $sub} {
-                set node ${name}_$side
+                set node [dict get $branches $side]
                 lappend lines "C${name}${side}$index $end $node $value" \
                     "R${name}${side}$index $node $sub [format %.6g [dict get $figures r_sub_ohm]]" \
                     "C${name}${side}${index}s $node $sub [format %.6g [expr {[dict get $figures c_sub_ff] * 1e-15}]]"
@@ -447,53 +641,47 @@ skin factor [format %.4g [dict get $figures skin_factor]] at [format %.4g $frequ
             }
         }
     }
+    return $lines
+}
+
+proc extract::netlist {cell ports parts rest source} {
+    set lines [list "* $cell, extracted by the project from $source"]
+    foreach part $parts {
+        dict with part {}
+        lappend lines "* [dict get $spiral name]: Magic's metal [format %.4g $metal] ohm and [llength $vias] TopVia2 arrays\
+[format %.4g $via] ohm at dc, skin factor [format %.4g [dict get $figures skin_factor]] at [format %.4g $frequency] Hz"
+    }
+    lappend lines ".subckt $cell [join $ports]" {*}[dict get $rest lines]
+    foreach part $parts {
+        lappend lines {*}[spiral_lines $part]
+    }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"
 }
 
-proc extract::cell {cell options} {
-    set mag [dict get $options -mag]
-    set schematic [file join [dict get $options -schematics] $cell.spice]
-    set folder [file normalize [file join [dict get $options -to] $cell]]
-    set frequency [dict get $options -freq]
-    if {![string is double -strict $frequency] || $frequency <= 0} {
-        error "-freq must be a positive number of hertz, not '$frequency'"
+# one spiral cell extracted alone, with the schematic's instance that it stands for
+proc extract::spiral_part {cell spiral layout found figures per_cut tc frequency} {
+    set instance [dict get $layout instance]
+    set where "spiral $instance of $cell"
+    set alone [dict get $found cells [dict get $layout cell]]
+    if {[dict get $alone keepout] eq ""} {
+        error "$where has no inductor keep-out in its layout"
     }
 
-    set spice [schematic $schematic $cell]
-    set figures [model [dict get $options -model] [dict get $spice sizes] $frequency]
-    set tech [dict get $options -tech]
-    if {$tech eq ""} {
-        set tech [tech magic ihp-sg13g2-extract.tech]
+    # the lead ends carry the nets in the top cell, so that the rest reaches them by name
+    set labels [expr {[dict exists $found labels $instance] ? [dict get $found labels $instance] : {}}]
+    foreach net [dict get $layout nets] {
+        if {$net ni $labels} {
+            error "$where has no label $net in the top cell over its lead ends"
+        }
     }
-    set per_cut [contact $tech]
-    set models [dict get $options -resistors]
-    if {$models eq ""} {
-        set models [tech ngspice models resistors_mod.lib]
-    }
-    set tc [wire_tc $models]
 
-    file delete -force $folder
-    file mkdir $folder
-    set found [run_magic $mag $cell $folder]
-    if {[dict get $found keepout] eq ""} {
-        error "$cell has no inductor keep-out in its layout"
-    }
-    set ext [read_ext [dict get $found ext]]
-
-    # the spiral's ends must be one piece of metal to Magic
-    lassign [dict get $spice nets] la lb sub
-    set node [node_of $ext $la]
-    if {$node eq ""} {
-        error "Magic finds no net $la in $cell"
-    }
-    if {[node_of $ext $lb] ne $node} {
-        error "Magic finds $la and $lb apart in $cell, so the spiral's metal is open"
-    }
+    set ext [read_ext [dict get $alone ext]]
+    set node [spiral_node $ext $where]
     set metal [metal $ext $node]
-    set vias [arrays [dict get $found cuts] [dict get $found keepout]]
+    set vias [arrays [dict get $alone cuts] [dict get $alone keepout]]
     if {![llength $vias]} {
-        error "$cell has no TopVia2 inside its inductor keep-out"
+        error "$where has no TopVia2 inside its inductor keep-out"
     }
     set via 0.0
     foreach count $vias {
@@ -501,10 +689,12 @@ proc extract::cell {cell options} {
     }
 
     # capacitance of the spiral's net to each other net, the substrate's under the schematic's name
+    set sub [lindex [dict get $spiral nets] 2]
     set names [aliases $ext $node]
-    set substrates [list $sub [dict get $ext substrate]]
+    set substrate [dict get $ext substrate]
+    set substrates [list $sub $substrate [string trimright $substrate !]]
     set couplings {}
-    foreach entry [capacitors [dict get $found spice]] {
+    foreach entry [capacitors [dict get $alone spice]] {
         lassign $entry a b farads
         if {$a in $names} {
             set other $b
@@ -521,19 +711,105 @@ proc extract::cell {cell options} {
     }
     set total [tcl::mathop::+ 0.0 {*}[dict values $couplings]]
     if {$total <= 0} {
-        error "Magic finds no capacitance on the spiral of $cell"
+        error "Magic finds no capacitance on $where"
+    }
+    set resistance [expr {($metal + $via) * [dict get $figures skin_factor]}]
+    return [dict create spiral $spiral layout $layout figures $figures metal $metal via $via vias $vias \
+        resistance $resistance tc $tc couplings $couplings total $total frequency $frequency]
+}
+
+proc extract::cell {cell options} {
+    set mag [dict get $options -mag]
+    set schematic [file join [dict get $options -schematics] $cell.spice]
+    set folder [file normalize [file join [dict get $options -to] $cell]]
+    set frequency [dict get $options -freq]
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "-freq must be a positive number of hertz, not '$frequency'"
     }
 
-    set resistance [expr {($metal + $via) * [dict get $figures skin_factor]}]
-    set parts [dict create metal $metal via $via vias $vias resistance $resistance tc $tc couplings $couplings frequency $frequency]
+    set spice [schematic $schematic $cell]
+    set spirals [dict get $spice spirals]
+    set substrates [lsort -unique [lmap spiral $spirals {lindex [dict get $spiral nets] 2}]]
+    if {[llength $substrates] != 1} {
+        error "the spirals of $cell sit on the substrate nets [join $substrates { and }], and Magic's substrate maps to one net"
+    }
+    set sub [lindex $substrates 0]
+    set figures {}
+    foreach spiral $spirals {
+        dict set figures [dict get $spiral name] [model [dict get $options -model] [dict get $spiral sizes] $frequency]
+    }
+    set tech [dict get $options -tech]
+    if {$tech eq ""} {
+        set tech [tech magic ihp-sg13g2-extract.tech]
+    }
+    set per_cut [contact $tech]
+    set models [dict get $options -resistors]
+    if {$models eq ""} {
+        set models [tech ngspice models resistors_mod.lib]
+    }
+    set tc [wire_tc $models]
+
+    file delete -force $folder
+    file mkdir $folder
+    set found [run_magic $mag $cell $folder]
+    if {[dict get $found stray] ne ""} {
+        error "$cell holds an inductor keep-out outside its spiral cells, within [dict get $found stray]"
+    }
+    set parts {}
+    foreach pair [match $cell $spirals [dict get $found spirals]] {
+        lassign $pair spiral layout
+        lappend parts [spiral_part $cell $spiral $layout $found [dict get $figures [dict get $spiral name]] $per_cut $tc $frequency]
+    }
+
+    # the rest of the cell, and node names of the spirals' own that it does not use
+    set rest [rest [dict get $found rest spice] [substrate [dict get $found rest ext]] $sub]
+    set named {}
+    foreach node [dict get $rest nodes] {
+        dict set named $node 1
+    }
+    set taken $named
+    foreach port [dict get $spice ports] {
+        dict set taken [string tolower $port] 1
+    }
+    set devices [dict get $rest devices]
+    set index 0
+    foreach part $parts {
+        set name [dict get $part spiral name]
+        foreach net [dict get $part spiral nets] {
+            dict set named [string tolower $net] 1
+        }
+        dict set part series [fresh ${name}_series taken]
+        dict set part branches [dict create a [fresh ${name}_a taken] b [fresh ${name}_b taken]]
+        foreach line [spiral_lines $part] {
+            set device [string tolower [lindex $line 0]]
+            if {$device in $devices} {
+                error "the rest of $cell holds a device named [lindex $line 0], as does the netlist of $name"
+            }
+            lappend devices $device
+        }
+        lset parts $index $part
+        incr index
+    }
+    foreach port [dict get $spice ports] {
+        if {![dict exists $named [string tolower $port]]} {
+            error "the port $port of $cell is on no net that Magic or a spiral names"
+        }
+    }
+
     set source [file join [file tail [file dirname [file normalize $mag]]] [file tail $mag] $cell.mag]
-    set text [netlist $cell $spice $figures $parts $source]
+    set text [netlist $cell [dict get $spice ports] $parts $rest $source]
     set path [file join [dict get $options -to] $cell.spice]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    return [format "extract %s: %s, %s %.4g ohm (%.4g ohm dc), %.4g fF" $cell $path [dict get $spice name] \
-        $resistance [expr {$metal + $via}] [expr {$total * 1e15}]]
+    set summary {}
+    foreach part $parts {
+        dict with part {}
+        lappend summary [format "%s %.4g ohm (%.4g ohm dc), %.4g fF" [dict get $spiral name] $resistance \
+            [expr {$metal + $via}] [expr {$total * 1e15}]]
+    }
+    return [format "extract %s: %s, %s; rest %d cards, %.4g fF" $cell $path [join $summary "; "] \
+        [llength [dict get $rest lines]] [expr {[dict get $rest farads] * 1e15}]]
 }
 
 proc extract::main {argv} {

@@ -23,22 +23,25 @@ proc failure {script} {
 # schematic
 test extract-1.1 {the test cell's spiral is read with its nets and sizes in metres} -body {
     set found [extract::schematic [file join $root cells spiral_test.spice] spiral_test]
-    list [dict get $found ports] [dict get $found name] [dict get $found nets] \
-        [lmap key {w s d nr_r} {format %.4g [dict get $found sizes $key]}]
+    set spiral [lindex [dict get $found spirals] 0]
+    list [dict get $found ports] [dict get $spiral name] [dict get $spiral nets] \
+        [lmap key {w s d nr_r} {format %.4g [dict get $spiral sizes $key]}]
 } -result {{LA LB VSS} XL1 {LA LB VSS} {1.5e-05 2.1e-06 0.000216 3}}
 
 test extract-1.2 {an instance continued on a second line is read whole} -body {
-    set sizes [dict get [extract::schematic [case continued.spice] continued] sizes]
+    set sizes [dict get [lindex [dict get [extract::schematic [case continued.spice] continued] spirals] 0] sizes]
     lmap key {w s d nr_r} {format %.4g [dict get $sizes $key]}
 } -result {1e-05 2.1e-06 0.00018 3}
 
 test extract-1.3 {a cell without a spiral fails} -body {
     failure {extract::schematic [case none.spice] none}
-} -result "[case none.spice]: none holds 0 inductor2 instances, and make extract handles exactly one"
+} -result "[case none.spice]: none holds no inductor2 instance"
 
-test extract-1.4 {a cell with two spirals fails} -body {
-    failure {extract::schematic [case two.spice] two}
-} -result "[case two.spice]: two holds 2 inductor2 instances, and make extract handles exactly one"
+test extract-1.4 {a cell with two spirals gives both, each with its nets} -body {
+    lmap spiral [dict get [extract::schematic [case two.spice] two] spirals] {
+        list [dict get $spiral name] [dict get $spiral nets]
+    }
+} -result {{XL1 {LA M VSS}} {XL2 {M LB VSS}}}
 
 test extract-1.5 {a spiral without its substrate net fails} -body {
     failure {extract::schematic [case nets.spice] nets}
@@ -147,6 +150,21 @@ test extract-4.8 {a cut box that is not four numbers fails} -body {
     failure {extract::arrays {{0 0 1}} {-5 -5 50 50}}
 } -result "cut box '0 0 1' is not four numbers"
 
+test extract-4.9 {the rest's cards are joined, stripped of Magic's comments and moved off its substrate node} -body {
+    set rest [extract::rest [case rest.spice] sub! VSS]
+    list [dict get $rest lines] [lsort [dict get $rest nodes]] [format %.5f [expr {[dict get $rest farads] * 1e15}]]
+} -result {{{X0 DN GN SN VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u} {C0 GN DN 0.87507f}\
+ {C1 DN VSS 0.11175f}} {dn gn sn vss} 0.98682}
+
+test extract-4.10 {a card that is no device or capacitor fails} -body {
+    failure {extract::rest [case rest_source.spice] sub! VSS}
+} -result "[case rest_source.spice]:5: 'V1 DN 0 1.2' is no device or capacitor card"
+
+test extract-4.11 {a spiral's own node takes a suffix where the rest has its name} -body {
+    set taken {xl1_series 1}
+    list [extract::fresh XL1_series taken] [extract::fresh XL1_a taken] [lsort [dict keys $taken]]
+} -result {XL1_series_ XL1_a {xl1_a xl1_series xl1_series_}}
+
 # layouts that make extract must refuse
 proc run_case {name} {
     extract::cell $name [dict create -mag $::cases -schematics $::cases -to $::folder \
@@ -155,15 +173,15 @@ proc run_case {name} {
 
 test extract-5.1 {LA and LB on separate metal fail} -body {
     failure {run_case apart}
-} -result "Magic finds LA and LB apart in apart, so the spiral's metal is open"
+} -result "Magic finds the metal of spiral xl1 of apart in 2 pieces, so the spiral is open"
 
 test extract-5.2 {a spiral without TopVia2 fails} -body {
     failure {run_case novia}
-} -result "novia has no TopVia2 inside its inductor keep-out"
+} -result "spiral xl1 of novia has no TopVia2 inside its inductor keep-out"
 
-test extract-5.3 {metal without a keep-out fails} -body {
+test extract-5.3 {a spiral cell without a keep-out fails} -body {
     failure {run_case nokeepout}
-} -result "nokeepout has no inductor keep-out in its layout"
+} -result "spiral xl1 of nokeepout has no inductor keep-out in its layout"
 
 test extract-5.4 {a garbled layout fails} -body {
     failure {run_case garbled}
@@ -193,6 +211,22 @@ test extract-5.8 {no cell named is a usage error} -body {
     lindex $::errorCode 2
 } -result 2
 
+test extract-5.9 {a spiral whose nets match no schematic instance fails} -body {
+    failure {run_case unmatched}
+} -result "spiral xl1 of unmatched joins LA and LX, and no inductor2 of its schematic does"
+
+test extract-5.10 {a schematic instance without a layout spiral fails} -body {
+    failure {run_case lonely}
+} -result "XL2 of the schematic joins LB and LC, and no spiral of the layout of lonely does"
+
+test extract-5.11 {spiral metal drawn in the top cell itself fails} -body {
+    failure {run_case flat}
+} -match glob -result "flat holds an inductor keep-out outside its spiral cells, within *"
+
+test extract-5.12 {a lead end without its net's label in the top cell fails} -body {
+    failure {run_case unlabelled}
+} -result "spiral xl1 of unlabelled has no label LB in the top cell over its lead ends"
+
 # the built test cell
 set real [file join $folder real]
 file mkdir $real
@@ -214,19 +248,31 @@ test extract-6.1 {the built spiral_test is extracted} -body {
 test extract-6.2 {the netlist holds the schematic's inductor2 with L alone, its series R and two substrate branches} -body {
     set shape {}
     foreach line [split [netlist] \n] {
-        if {[regexp {^(\S+)\s+(.*)$} $line -> name rest] && ![string match {\**} $name]} {
-            lappend shape [lindex [regexp -all -inline {\S+} $line] 0]
+        set name [lindex [regexp -all -inline {\S+} $line] 0]
+        if {[string match -nocase .* $name] || [string match *XL1* $name]} {
+            lappend shape $name
         }
     }
     list $shape [regexp -line {^XL1 LA XL1_series VSS inductor2 w=15u s=2.1u d=216u nr_r=3 parasitics=0$} [netlist]]
 } -result {{.subckt XL1 RXL1 CXL1a1 RXL1a1 CXL1a1s CXL1b1 RXL1b1 CXL1b1s .ends} 1}
 
+test extract-6.2a {the rest of spiral_test is its ring and lead-end pads, capacitance to VSS alone} -body {
+    set others {}
+    foreach line [split [netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {$name ne "" && ![string match {[*.]*} $name] && ![string match *XL1* $name]} {
+            lappend others [lrange $words 0 2]
+        }
+    }
+    lsort -unique [lmap entry $others {list [string index [lindex $entry 0] 0] [lsort [lrange $entry 1 2]]}]
+} -result {{C {LA VSS}} {C {LB VSS}}}
+
 # hand figures from the same geometry: the model's TopMetal2 length over the width
 # at 11 mOhm/sq, and five arrays of 7 x 7 cuts at 1.1 ohm each
 test extract-6.3 {Magic's TopMetal2 resistance is within 5 % of the centre-line length over the width} -body {
-    set ext [extract::read_ext [file join $real spiral_test spiral_test_flat.ext]]
-    set node [extract::node_of $ext LA]
-    set sizes [dict get $ext nodes $node sizes]
+    set ext [extract::read_ext [file join $real spiral_test spiral_test_xind_alone.ext]]
+    set sizes [dict get $ext nodes [extract::spiral_node $ext xind] sizes]
     set index [lsearch -exact [dict get $ext classes] 11]
     set squares [extract::squares [lindex $sizes [expr {2 * $index}]] [lindex $sizes [expr {2 * $index + 1}]]]
     set hand [expr {3.313708499 * (3 * (216 + 15) + 3 * 2 * (15 + 2.1)) / 15}]
@@ -245,8 +291,8 @@ test extract-6.5 {the series R is the dc value times the skin factor, and rises 
 } -result {1 0.00353}
 
 test extract-6.6 {the capacitance lies between the area term alone and the area plus every edge's fringe} -body {
-    set ext [extract::read_ext [file join $real spiral_test spiral_test_flat.ext]]
-    set sizes [dict get $ext nodes [extract::node_of $ext LA] sizes]
+    set ext [extract::read_ext [file join $real spiral_test spiral_test_xind_alone.ext]]
+    set sizes [dict get $ext nodes [extract::spiral_node $ext xind] sizes]
     set classes [dict get $ext classes]
     set m6 [expr {2 * [lsearch -exact $classes 18]}]
     set m7 [expr {2 * [lsearch -exact $classes 11]}]
@@ -262,5 +308,73 @@ test extract-6.6 {the capacitance lies between the area term alone and the area 
     }
     list [expr {$total > $area}] [expr {$total < $area + $fringe}]
 } -result {1 1}
+
+# a drawn cell with two spirals and an nmos device, drawn here by the library
+set drawn [file join $folder drawn]
+file mkdir $drawn
+set script [file join $drawn draw.tcl]
+set channel [open $script w]
+puts $channel [list lappend auto_path [file join $root lib]]
+puts $channel "package require primitives"
+puts $channel "load two_spirals -silent"
+puts $channel "box 0 0 0 0"
+puts $channel [list if "\[catch {source [list [case two_spirals.tcl]]} message\]" {puts "failed: $message"; quit -noprompt}]
+puts $channel "load two_spirals -silent\nselect top cell\nwriteall force\nputs drawn\nquit -noprompt"
+close $channel
+set saved [array get env PDK]
+set env(PDK) ihp-sg13g2
+set here [pwd]
+cd $drawn
+catch {exec magic -dnull -noconsole -rcfile [extract::tech magic ihp-sg13g2.magicrc] $script < /dev/null 2>@1} log
+cd $here
+unset env(PDK)
+array set env $saved
+set pair [file join $folder pair]
+file mkdir $pair
+set paired [catch {extract::cell two_spirals [dict create -mag $drawn -schematics $cases -to $pair \
+    -model [file join $root analysis spiral.tcl] -tech "" -resistors "" -freq 2.3e9]} summary]
+
+proc pair_netlist {} {
+    set channel [open [file join $::pair two_spirals.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test extract-7.1 {two spirals beside an nmos device are drawn and extracted} -body {
+    list [regexp -line {^drawn$} $log] $paired [file exists [file join $pair two_spirals.spice]]
+} -result {1 0 1}
+
+test extract-7.2 {each spiral stands as its schematic instance, on the nets that its cell carries} -body {
+    list [regexp -line {^XL1 A XL1_series VSS inductor2 w=5u s=2.1u d=80u nr_r=2 parasitics=0$} [pair_netlist]] \
+        [regexp -line {^XL2 C XL2_series VSS inductor2 w=5u s=2.1u d=80u nr_r=2 parasitics=0$} [pair_netlist]] \
+        [regexp -line {^RXL1 XL1_series B \S+ tc1=0.00353$} [pair_netlist]] \
+        [regexp -line {^RXL2 XL2_series D \S+ tc1=0.00353$} [pair_netlist]]
+} -result {1 1 1 1}
+
+test extract-7.3 {the rest holds the nmos device on its labelled nets, and one .subckt stands in the netlist} -body {
+    set devices {}
+    foreach line [split [pair_netlist] \n] {
+        if {[regexp {^X\S*\s+(\S+ \S+ \S+ \S+) sg13_lv_nmos } $line -> nets]} {
+            lappend devices [lsort [lrange $nets 0 2]] [lindex $nets 3]
+        }
+    }
+    list [lsort -unique $devices] [regexp -all -line {^\.subckt } [pair_netlist]] [regexp -all -line {^\.ends} [pair_netlist]]
+} -result {{{DN GN SN} VSS} 1 1}
+
+test extract-7.4 {each spiral carries its own capacitance to the substrate} -body {
+    set ends {}
+    foreach line [split [pair_netlist] \n] {
+        if {[regexp {^C(XL\d)[ab]1 (\S+) \S+ (\S+)$} $line -> name end value] && $value > 1e-15} {
+            lappend ends $name $end
+        }
+    }
+    set ends
+} -result {XL1 A XL1 B XL2 C XL2 D}
+
+test extract-7.5 {a spiral whose nets no schematic instance has fails} -body {
+    failure {extract::cell two_spirals [dict create -mag $drawn -schematics [case renamed] -to $pair \
+        -model [file join $root analysis spiral.tcl] -tech "" -resistors "" -freq 2.3e9]}
+} -result "spiral xl2 of two_spirals joins C and D, and no inductor2 of its schematic does"
 
 cleanupTests
