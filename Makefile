@@ -36,7 +36,7 @@ endef
 build/gds/%.gds: cells/%.tcl $(STEPS) $(LIBRARY)
 	$(build_layout)
 
-build/gds/%.gds: lna/%.tcl $(STEPS) $(LIBRARY)
+build/gds/%.gds: lna/%.tcl $(wildcard lna/*.tcl) $(STEPS) $(LIBRARY)
 	$(build_layout)
 
 extract: $(SPIRALS:%=build/extract/%.spice) $(LNA_SPIRALS:%=build/extract/%.spice)

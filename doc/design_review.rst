@@ -36,8 +36,9 @@ Findings of the first review
      - Halving M1 together with its 1/N replica keeps its current, so S11 stays at -11.2 dB and the fault slips.
      - medium
      - The patch halves M1 alone, and two fault entries name spec:s11_db and spec:gain_db.
-     - Fault ``finger_count_halved`` in ``signoff/lna.toml``, caught on the schematic by s11_db (-5.9 dB) and by
-       gain_db (19.5 dB). The layout half of the patch comes with the layout (``unbuilt:fault:finger_count_halved``).
+     - Fault ``finger_count_halved`` in ``signoff/lna.toml`` halves M1 in ``lna/lna.spice`` and ``lna/lna_parts.tcl``
+       alike with ``build = "make layout extract"``, and its two entries are caught after extraction by s11_db and
+       gain_db in ``signoff run signoff/lna.toml`` (``doc/lna.rst``, Whole block).
    * - DR4
      - Fourteen two-tone transients cost 34 to 84 minutes on two cores, more than all of CI may take.
      - high
@@ -49,9 +50,10 @@ Findings of the first review
        point.
      - medium
      - A 100 ohm output tap and tones at -45 and -40 dBm, with the drain swing printed.
-     - Row swing_pct (at most 30 %) reads 25.1 to 27.9 % at -40 dBm on the schematic, and the swing scales with the
-       input. Rows iip3_dbm (least -11.57 dBm against -15 dBm) and iip3_agreement_db (0.002 dB) are met on the
-       schematic.
+     - Rows iip3_dbm (least -11.4 dBm against -15 dBm) and iip3_agreement_db (0.004 dB) are met after extraction.
+       Row swing_pct (at most 30 %) read 25.1 to 27.9 % on the schematic with R1 at 84 ohm and reads 33.1 to 35.7 %
+       there with R1 at 114 ohm. It is not measured after extraction, where M3 has no name for its probe, and it
+       stays open in ``signoff/pending``.
    * - DR6
      - A 2 kohm gate switch on the cascode adds 0.5 to F - 1 through the M1 drain capacitance, so NF reaches
        3.9 dB at ss_hot.
@@ -69,8 +71,9 @@ Findings of the first review
        lvs and pex on ``build/extract/spiral_test.spice`` in ``signoff run signoff/primitives.toml``. The LNA is drawn
        as ``lna_core`` (``lna/lna_core.tcl``, no spirals), which passes drc, lvs and pex in ``signoff run
        signoff/lna.toml``, and its layout faults ``cascode_gate_open`` and ``cex_unit_short`` name ``build = "make
-       layout extract"`` and are caught by lvs on the rebuilt GDS. The block ``lna`` with its spirals and its
-       ``extracted =`` netlist is still to be drawn.
+       layout extract"`` and are caught by lvs on the rebuilt GDS. The block ``lna`` is signed on
+       ``build/extract/lna.spice``, which ``make extract`` writes for any number of spirals in a cell, and every LNA
+       fault rebuilds with ``make layout extract``.
    * - DR8
      - A wildcard pending row such as ``lna:*`` would hide a regression in a row that once passed.
      - medium

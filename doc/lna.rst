@@ -78,10 +78,10 @@ mirror and the cascode gate stack use long devices, and every RF device has L = 
      - one M1 finger under one cascode finger, 4.44/0.13 um each
      - sets the M1 gate through RB1 at M1's own drain voltage, 100 uA
    * - R1 (XR1)
-     - rppd 7/2 um, 84 ohm
+     - rppd 7/2.8 um, 114 ohm
      - sets the stage-1 load's Q and the stage-1 gain
    * - L1 (XL1)
-     - 6 turns of 7 um at 2.1 um, 200 um inside, 14.7 nH, Q 7.7 at 2.3 GHz
+     - 7 turns of 5 um at 2.1 um, 150 um inside, 14.7 nH, Q 7.6 at 2.3 GHz
      - stage-1 load spiral
    * - CC, RB3 (XCC, XRB3)
      - 1.95 pF, rppd 0.5/20 um (10.3 kohm)
@@ -241,7 +241,9 @@ fF/um^2 typical, 1.1 times at wcs and 0.9 times at bcs).
      - 6.3
 
 The script scans Lg from 6.0 to 9.5 nH, picks for each band the Cex code whose worst S11 over both band edges and all
-three corners is lowest, and keeps the Lg with the best worst case. The final off-chip Lg is 7.1 nH. The load code of
+three corners is lowest, and keeps the Lg with the best worst case. On the schematic alone it chose 7.1 nH. The
+codes in use were planned for the extracted block (see Whole block below) with ``-wiring 88 -tank 200``, which put
+Lg at 6.1 nH. The table below is the schematic-only plan. The load code of
 each band is the one whose stage-2 tank resonance is nearest the band's geometric centre, with L2 = 3.378 nH from the
 current-sheet formula and the D2 capacitance (824 fF at band 7 to 1058 fF at band 0, the tap's share falling with
 frequency) plus the load array's MIM value.
@@ -684,6 +686,128 @@ Known weaknesses of the core layout:
 - The RFIN track runs about 104 um from RB1 to M1's gate trunk under the Cex bits, and LS about 90 um. The input path
   is compact but not symmetric about M1.
 - The core is a long strip (about 7 to 1). The spirals of the next step will sit above it.
+
+Whole block
+-----------
+
+``lna`` is drawn by ``lna/lna.tcl``. It draws ``lna_core`` into a child cell by the core's own script, places the two
+spirals above the core side by side with 2 um between their keep-outs (the kit's LVS deck reads keep-outs that touch
+as one inductor), draws one p+ ring around both, and wires each lead down to the core on TopMetal2. The stage-1 D1
+lead lands straight over the stage-1 cascode's D1 trunk, each VDD lead on the VDD rail, and the stage-2 D2 lead jogs on
+TopMetal1 in a 5 um band above the core to a landing over the stage-2 cascode's D2 trunk. The ring reaches the VSS
+rail at two points on TopMetal2. Each landing is a via stack from TopMetal2 down to the Metal4 track, placed at least
+5 um from any Metal5 or TopMetal1 stub of the upper row that passes its height. The block's 14 ports are labelled in
+the top cell on the core's pins. The cell is 777.8 x 431.5 um, and sign-off reports 335,690 um2
+(``lna.area_um2``), inside the plan's 0.35 mm2.
+
+.. image:: lna.png
+
+The picture was written by ``flow/picture.py build/gds/lna.gds doc/lna.png 700``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 16 16 16
+
+   * - spiral
+     - turns, w, s, d (um)
+     - L, current sheet
+     - L, Greenhouse
+     - Q at 2.3 GHz, model
+     - R and C extracted
+   * - L1 (XL1)
+     - 7, 5, 2.1, 150
+     - 14.73 nH
+     - 13.95 nH
+     - 7.6
+     - 28.9 ohm, 264 fF
+   * - L2 (XL2)
+     - 3, 12, 2.1, 180
+     - 3.38 nH
+     - 3.17 nH
+     - 11.0
+     - 4.92 ohm, 196 fF
+
+The stage-1 spiral was 6 turns of 7 um, 200 um inside, on the schematic. The spiral model of ``analysis/spiral.tcl``
+gives 7 turns of 5 um, 150 um inside, the same 14.7 nH at Q 7.6 against 7.7 in a 245 um octagon against 305 um, with
+37 fF of oxide capacitance against 57 fF. R1 sets the stage-1 load's Q, so the lower spiral Q costs nothing, and the
+block fits the area only with the smaller spiral. L2 keeps its geometry: the smaller ones of the same L lose Q (9.3 at
+237 um). The extracted R of each spiral is Magic's dc value of its metal and TopVia2 arrays times the model's skin
+factor 1.985. Both Q figures come from the model's R, which has no current crowding across the width, so they are
+likely high at 2.3 GHz (the primitives manual's spiral section).
+
+``make extract`` writes ``build/extract/lna.spice`` from a Magic extraction of the block without its spirals and
+one ``inductor2`` line with its R and C for each spiral. Capacitors on nodes that no device reaches (the rppd bodies,
+32.7 fF) are left out, because such a node has no dc path and leaves the operating point singular. The block is
+signed on that netlist, and its drc, lvs and pex pass in ``signoff run signoff/lna.toml``.
+
+Extraction added 88 fF at RFIN (39 fF to VSS, 18 fF to LS), 101 fF at D1 and 149 fF at D2, and the first run of
+the extracted block missed S11 at the upper bands (-7.0 dB at ss_hot, band 7) and the gain (17.8 dB at ss_hot, band
+6). Two changes recover them. The band plan was run again with the RFIN wiring and the D2 tank capacitance of the
+extraction (``tclsh lna/analysis/band_plan.tcl -wiring 88 -tank 200 -write lna/benches/codes.inc``; 200 fF includes
+the spirals' extracted capacitance above the model's), which gives Lg = 6.1 nH, Cex codes 7 7 5 4 3 2 1 0 and load
+codes 5 4 3 2 2 1 0 0. R1 went from 7/2 um (84 ohm) to 7/2.8 um (114 ohm) for about 1.3 dB of stage-1 gain. The
+figures below are that run's, after extraction at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - row (limit)
+     - worst after extraction
+     - where
+     - on the schematic, before these changes
+   * - s11_db (at most -10 dB)
+     - -10.6 dB
+     - ss_hot, band 7
+     - -16.0 dB
+   * - gain_db (at least 20 dB)
+     - 20.3 dB
+     - ss_hot, band 7
+     - 22.4 dB
+   * - nf_db (at most 3 dB)
+     - 2.43 dB
+     - ss_hot, band 1
+     - 2.10 dB
+   * - iip3_dbm (at least -15 dBm)
+     - -11.4 dBm
+     - ff_cold, band 0
+     - -11.57 dBm
+   * - idd_ma (at most 15 mA)
+     - 12.58 mA
+     - ff_cold, mode 2
+     - 12.58 mA
+   * - bypass1_step_db (20 to 26 dB)
+     - 22.2 to 22.5 dB
+     - every corner
+     - 22.4 to 22.9 dB
+   * - bypass2_step_db (26.7 to 32.7 dB)
+     - 29.1 to 29.6 dB
+     - every corner
+     - 29.7 to 30.1 dB
+   * - s11_bypass_db (at most -10 dB)
+     - -11.3 dB
+     - ss_hot, band 7
+     - -17.4 dB
+   * - stability_mu (at least 1)
+     - -1.18, missed
+     - ss_hot, band 0, bypass-II
+     - 1.0002
+   * - swing_pct (at most 30 %)
+     - not measured
+     - device probe
+     - 27.9 %
+
+Two rows stay open in ``signoff/pending``. In bypass-II at band 0 the extracted input reflects slightly more than it
+receives from 8.9 to 10 GHz (``|S11|`` = 1.0004), so mu falls below 1 there. The extraction added capacitance at LS
+and between M1's drain and source (38 fF), and with the 1 nH bond wire a capacitive source turns the input resistance
+negative far above the band. No fix was tried. The swing row reads M3's drain current from a device probe
+(``lna/benches/swing.sp``, split from ``twotone.sp`` so that the IIP3 is read on the extracted block), and the
+extracted netlist does not name M3. On the schematic with the new R1 it reads 33.1 to 35.7 %, and the extracted
+stage-1 gain is about 1.1 dB lower than the schematic's, so the extracted swing is estimated near 31 %.
+
+All five faults are caught in that run. ``finger_count_halved`` halves M1 in ``lna/lna.spice`` and in
+``lna/lna_parts.tcl`` alike and fails s11_db and gain_db after extraction, ``bypass1_dead`` fails bypass1_step_db,
+and ``cascode_gate_open`` and ``cex_unit_short`` fail the core's lvs.
 
 Special cases
 -------------

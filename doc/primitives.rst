@@ -826,10 +826,10 @@ geometric mean distance of two strips, and the pairs of TopMetal1 and TopMetal2 
      - Greenhouse
      - difference
    * - XL1 of ``lna/lna.spice``, stage 1 load
-     - 6, 7, 2.1, 200
-     - 14.71 nH
-     - 13.94 nH
-     - -5.2 %
+     - 7, 5, 2.1, 150
+     - 14.73 nH
+     - 13.95 nH
+     - -5.3 %
    * - XL2 of ``lna/lna.spice``, stage 2 tank
      - 3, 12, 2.1, 180
      - 3.378 nH

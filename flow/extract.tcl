@@ -551,7 +551,7 @@ proc extract::match {cell spirals drawn} {
 }
 
 # device and capacitor lines of Magic's flat netlist, the substrate node under the name sub
-proc extract::rest {path substrate sub} {
+proc extract::rest {path substrate sub {leads {}}} {
     # each card with the file's line that it starts on
     set lines {}
     set row 0
@@ -599,7 +599,35 @@ proc extract::rest {path substrate sub} {
         lappend devices $first
         lappend kept [join $words]
     }
-    return [dict create lines $kept nodes [dict keys $nodes] devices $devices farads $farads]
+
+    # A node that only capacitors reach, such as an rppd body, has no dc path
+    # and leaves ngspice's operating point singular, so its capacitors go. The
+    # spirals' lead nets count as reached, since the spiral lines join them.
+    set wired [dict create [string tolower $sub] 1]
+    foreach lead $leads {
+        dict set wired [string tolower $lead] 1
+    }
+    foreach line $kept {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $words 0]]} continue
+        foreach node [lrange [lsearch -all -inline -not -glob $words *=*] 1 end-1] {
+            dict set wired [string tolower $node] 1
+        }
+    }
+    set connected {}
+    set floating 0.0
+    foreach line $kept {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $words 0]]
+            && (![dict exists $wired [string tolower [lindex $words 1]]] || ![dict exists $wired [string tolower [lindex $words 2]]])} {
+            set value [spice_number [lindex [lsearch -all -inline -not -glob $words *=*] end]]
+            set floating [expr {$floating + $value}]
+            set farads [expr {$farads - $value}]
+            continue
+        }
+        lappend connected $line
+    }
+    return [dict create lines $connected nodes [dict keys $nodes] devices $devices farads $farads floating $floating]
 }
 
 # a node name that no other node of the netlist has
@@ -762,7 +790,11 @@ proc extract::cell {cell options} {
     }
 
     # the rest of the cell, and node names of the spirals' own that it does not use
-    set rest [rest [dict get $found rest spice] [substrate [dict get $found rest ext]] $sub]
+    set leads {}
+    foreach spiral $spirals {
+        lappend leads {*}[lrange [dict get $spiral nets] 0 1]
+    }
+    set rest [rest [dict get $found rest spice] [substrate [dict get $found rest ext]] $sub $leads]
     set named {}
     foreach node [dict get $rest nodes] {
         dict set named $node 1
@@ -808,8 +840,9 @@ proc extract::cell {cell options} {
         lappend summary [format "%s %.4g ohm (%.4g ohm dc), %.4g fF" [dict get $spiral name] $resistance \
             [expr {$metal + $via}] [expr {$total * 1e15}]]
     }
-    return [format "extract %s: %s, %s; rest %d cards, %.4g fF" $cell $path [join $summary "; "] \
-        [llength [dict get $rest lines]] [expr {[dict get $rest farads] * 1e15}]]
+    return [format "extract %s: %s, %s; rest %d cards, %.4g fF, %.4g fF on floating nodes left out" $cell $path \
+        [join $summary "; "] [llength [dict get $rest lines]] [expr {[dict get $rest farads] * 1e15}] \
+        [expr {[dict get $rest floating] * 1e15}]]
 }
 
 proc extract::main {argv} {

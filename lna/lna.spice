@@ -96,7 +96,7 @@ XRB1 X1 RFIN VSS rppd w=0.5u l=40u
 * stage 1
 XM1 D0 RFIN LS VSS sg13_lv_nmos w=199.8u l=0.13u ng=45
 XCEX RFIN LS B0 B1 B2 VDD VSS lna_cex
-XR1 VDD D1 VSS rppd w=7u l=2u
+XR1 VDD D1 VSS rppd w=7u l=2.8u
 
 * stage-1 cascode, 15 units of 3 fingers on D0; unit 1 stays on the load side
 XM2A1 D1 VCAS D0 VSS sg13_lv_nmos w=13.32u l=0.13u ng=3

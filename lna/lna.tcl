@@ -90,7 +90,8 @@ set band_y [primitives::snap [expr {$core_top + 3.0 + $wire_width / 2.0}]]
 set ring_bottom [expr {$band_y + $wire_width / 2.0 + 3.0}]
 set spiral_y [primitives::snap [expr {$ring_bottom + 0.36 + $ring_spacing}]]
 
-# the first spiral's D1 lead straight over the stage-1 cascode's D1 trunk, the second beside it
+# the first spiral's D1 lead straight over the stage-1 cascode's D1 trunk, the second beside it,
+# 2 um apart, because the kit's LVS deck reads keep-outs that touch as one inductor
 set cascode_x {}
 foreach stub $stubs {
     lassign $stub name net kind sx
@@ -104,7 +105,7 @@ set d1_x [landing_x [dict get $cascode_x D1] {*}[lrange [dict get $spans D1] 0 1
 set origin1 [primitives::snap [expr {$d1_x - $lead_x}]]
 set second [dict get $spiral_probe xl2]
 set width1 [expr {[lindex [dict get $first bbox] 2] - [lindex [dict get $first bbox] 0]}]
-set origin2 [primitives::snap [expr {$origin1 + $width1 - $clearance}]]
+set origin2 [primitives::snap [expr {$origin1 + $width1 + 2.0}]]
 
 set placed {}
 foreach {name options} $spirals origin [list $origin1 $origin2] {

@@ -28,7 +28,7 @@ set lna_parts {
     cascode2    {XM4A1-20 XM4D1-20}
                 {steering_array -w 10 -l 0.13 -fingers 2 -groups {9 11} -nets {D3 D2 VDD VCAS VSS S2A S2D VSS}}
     r1          {XR1}
-                {res_array -w 7 -l 2 -ratios {1} -nets {{VDD D1}} -body VSS}
+                {res_array -w 7 -l 2.8 -ratios {1} -nets {{VDD D1}} -body VSS}
     rb1         {XRB1}
                 {res_array -w 0.5 -l 40 -ratios {1} -nets {{X1 RFIN}} -body VSS}
     rb3         {XRB3}

@@ -172,10 +172,22 @@ test band_plan-4.5 {figures read back as they were written} -body {
     expr {[band_plan::read_figures $path $design] eq [figures]}
 } -result 1
 
+test band_plan-4.9 {extra tank capacitance at D2 moves each band's load code down, never up} -body {
+    set plain [lmap row [dict get [band_plan::build [figures]] rows] {dict get $row load}]
+    set loaded [lmap row [dict get [band_plan::build [figures] 0 0 200] rows] {dict get $row load}]
+    list $plain $loaded [lsearch -all -inline -not [lmap a $plain b $loaded {expr {$b <= $a}}] 1]
+} -result {{7 6 5 4 3 2 2 1} {5 4 3 2 2 1 0 0} {}}
+
 # codes file
-test band_plan-5.1 {the committed codes file is what -write gives now} -body {
+test band_plan-5.1 {the committed codes file is what -write gives now with the extracted wiring and tank it names} -body {
     set text [common::read_text [file join $root lna benches codes.inc] "codes file"]
-    expr {$text eq [band_plan::codes_text [placed] lna/benches/codes.inc]}
-} -result 1
+    # the file names the extracted wiring and tank capacitance it was planned for
+    regexp {band_plan\.tcl((?: -\w+ \S+)*) -write} $text -> given
+    set given [string trim $given]
+    set options [dict merge {-wiring 0 -shunt 0 -tank 0} $given]
+    set placed [band_plan::build [figures] [dict get $options -wiring] [dict get $options -shunt] [dict get $options -tank]]
+    dict set placed given $given
+    list $given [expr {$text eq [band_plan::codes_text $placed lna/benches/codes.inc]}]
+} -result {{-wiring 88 -tank 200} 1}
 
 cleanupTests

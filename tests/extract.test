@@ -156,6 +156,12 @@ test extract-4.9 {the rest's cards are joined, stripped of Magic's comments and 
 } -result {{{X0 DN GN SN VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u} {C0 GN DN 0.87507f}\
  {C1 DN VSS 0.11175f}} {dn gn sn vss} 0.98682}
 
+test extract-4.12 {capacitors on a node that no device reaches go, those on a spiral's lead stay} -body {
+    set rest [extract::rest [case rest_floating.spice] sub! VSS {LA LB}]
+    list [dict get $rest lines] [format %.4f [expr {[dict get $rest farads] * 1e15}]] \
+        [format %.4f [expr {[dict get $rest floating] * 1e15}]]
+} -result {{{X0 T B VSS rppd l=2u w=1u} {C2 T VSS 1.25f} {C3 LA VSS 0.75f}} 2.0000 3.2500}
+
 test extract-4.10 {a card that is no device or capacitor fails} -body {
     failure {extract::rest [case rest_source.spice] sub! VSS}
 } -result "[case rest_source.spice]:5: 'V1 DN 0 1.2' is no device or capacitor card"

@@ -702,7 +702,7 @@ proc band_plan::place {figures design fixture {unit ""} {wiring_ff 0} {shunt_ff 
 }
 
 # load code whose tank resonance at tt is nearest each band's centre
-proc band_plan::load_codes {figures design} {
+proc band_plan::load_codes {figures design {tank_ff 0}} {
     variable pi
     variable bands
     set geometry [dict get $design spiral]
@@ -713,7 +713,7 @@ proc band_plan::load_codes {figures design} {
     set fixed {}
     foreach band [span 0 [expr {$bands - 1}]] {
         set centre [centre $band]
-        lappend fixed [dict get $figures tt cd2_band${band}_ff]
+        lappend fixed [expr {[dict get $figures tt cd2_band${band}_ff] + $tank_ff}]
         set tanks [lmap value $values {
             expr {1.0 / (2 * $pi * sqrt($inductance * ($value + [lindex $fixed end]) * 1e-15))}
         }]
@@ -727,11 +727,11 @@ proc band_plan::load_codes {figures design} {
     return [dict create l2_nh [expr {$inductance * 1e9}] fixed_ff $fixed picks $picks]
 }
 
-proc band_plan::build {figures {wiring_ff 0} {shunt_ff 0}} {
+proc band_plan::build {figures {wiring_ff 0} {shunt_ff 0} {tank_ff 0}} {
     set design [design]
     set fixture [fixture]
     set placed [place $figures $design $fixture "" $wiring_ff $shunt_ff]
-    set loads [load_codes $figures $design]
+    set loads [load_codes $figures $design $tank_ff]
     set rows [lmap row [dict get $placed rows] pick [dict get $loads picks] {
         dict merge $row [dict create load [dict get $pick code] tank_hz [dict get $pick tank_hz]]
     }]
@@ -752,7 +752,8 @@ proc band_plan::selector {values} {
 
 proc band_plan::codes_text {placed path} {
     set rows [dict get $placed rows]
-    set lines [list "* sub-band codes and Lg, written by tclsh lna/analysis/band_plan.tcl -write $path" \
+    set given [expr {[dict exists $placed given] ? " [dict get $placed given]" : ""}]
+    set lines [list "* sub-band codes and Lg, written by tclsh lna/analysis/band_plan.tcl$given -write $path" \
         ".param lg=[format %g [dict get $placed lg_nh]]n" \
         ".param cex_code=[selector [lmap row $rows {dict get $row code}]]" \
         ".param cl_code=[selector [lmap row $rows {dict get $row load}]]"]
@@ -810,13 +811,13 @@ proc band_plan::write_file {path text} {
 }
 
 proc band_plan::main {argv} {
-    set usage "usage: tclsh lna/analysis/band_plan.tcl \[-figures FILE\] \[-save FILE\] \[-write CODES_FILE\] \[-wiring FF\] \[-shunt FF\] \[-study 0|1\]"
-    if {[catch {options $argv {-figures -save -write -wiring -shunt -study} {} \
-            {-figures "" -save "" -write "" -wiring 0 -shunt 0 -study 1}} options]} {
+    set usage "usage: tclsh lna/analysis/band_plan.tcl \[-figures FILE\] \[-save FILE\] \[-write CODES_FILE\] \[-wiring FF\] \[-shunt FF\] \[-tank FF\] \[-study 0|1\]"
+    if {[catch {options $argv {-figures -save -write -wiring -shunt -tank -study} {} \
+            {-figures "" -save "" -write "" -wiring 0 -shunt 0 -tank 0 -study 1}} options]} {
         puts stderr "$options\n$usage"
         return 2
     }
-    foreach key {-wiring -shunt} {
+    foreach key {-wiring -shunt -tank} {
         if {![is_number [dict get $options $key]] || [dict get $options $key] < 0} {
             puts stderr "$key takes a capacitance of zero or more in fF, not '[dict get $options $key]'\n$usage"
             return 2
@@ -840,7 +841,14 @@ proc band_plan::main {argv} {
         }
         set wiring [dict get $options -wiring]
         set shunt [dict get $options -shunt]
-        set placed [build $figures $wiring $shunt]
+        set placed [build $figures $wiring $shunt [dict get $options -tank]]
+        set given {}
+        foreach key {-wiring -shunt -tank} {
+            if {[dict get $options $key] != 0} {
+                lappend given $key [dict get $options $key]
+            }
+        }
+        dict set placed given [join $given]
         puts [table $placed]
         if {[dict get $options -study]} {
             puts "\n[study $figures $wiring]"

@@ -19,19 +19,11 @@ vtone2 source tone dc 0 sin(0 {amplitude} {f2})
 rsource source rf 50
 rload rfout 0 50
 
-* M3's drain current is a device probe, which holds on the schematic
-.save v(rfout) @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]
+.save v(rfout)
 
 .control
-let bias = 0
-op
-let const.bias = @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]
-
 * 100 ns after 40 ns of settling, sampled at 8192 points
 tran 12.20703125p 139.98779296875n 40n
-let drain = @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]
-let swing_pct = 100*vecmax(abs(drain - const.bias))/const.bias
-echo swing_pct = $&swing_pct
 linearize v(rfout)
 wrdata twotone_1.txt v(rfout)
 echo "f1_hz = $&f1" > twotone.tones
