@@ -10,10 +10,10 @@ study is not run yet, and its row in ``signoff/pending`` is ``unbuilt:study:corn
 CI time
 -------
 
-CI must end within 60 minutes on a machine of two cores. One run of ``.ci/run`` on a clean clone of commit 0d34189
+CI must end within 60 minutes on a machine of two cores. One run of ``.ci/run`` on a clean clone of commit b8de262
 was held to two cores with ``taskset -c 6,7`` on its own process tree, with an empty HOME and CI=true, and each line
-of its output was stamped with the seconds since the start. It ended with exit 0, SIGNOFF OPEN for lna and SIGNOFF
-PASS for primitives.
+of its output was stamped with the seconds since the start. It ended with exit 0, SIGNOFF OPEN for lna (signed after
+extraction, two rows open) and SIGNOFF PASS for primitives.
 
 .. list-table::
    :header-rows: 1
@@ -23,27 +23,25 @@ PASS for primitives.
      - time on 2 cores
      - plan's budget
    * - packages, tools and ``make layout extract``
-     - 0.1 min
+     - 0.5 min
      - 5 min
-   * - ``make test`` (758 cases)
-     - 2.1 min
+   * - ``make test`` (1156 cases)
+     - 4.6 min
      - 5 min
    * - ``signoff run signoff/lna.toml``, faults included
-     - 2.7 min
+     - 17.8 min
      - 30 min
    * - ``signoff run signoff/primitives.toml``
-     - 0.7 min
+     - 1.0 min
      - 8 min
    * - LDO
      - not built
      - 10 min
    * - total
-     - 5.6 min
+     - 23.9 min
      - under 60 min
 
-In the LNA's run the spec group took 146 s and the three faults 19 s. The two-tone transients are its longest runs:
-each keeps 140 ns at a step of 12.2 ps and takes about 20 s on one core, and ``twotone`` runs six of them (bands 0 and
-7 at three corners) while ``twotone_check`` runs two in one deck. ``tests/lna_matching.test`` runs 60 mismatch
-samples and is the longest suite, at about 50 s on one core. The schematic benches leave a wide margin, so the step
-count of the transients was not tightened. The LNA's layout, extraction and the LDO are still to come, and the table
-is to be timed again when they land.
+In the LNA's run the spec group took 977 s on the extracted netlist and the five faults 90 s, each fault rebuilding
+the layout and the extraction. The extracted block holds about 900 device and capacitor cards, and every bench
+runs on it at three corners. The two-tone transients are still the longest runs, and
+``swing`` adds six more on its own. ``make test`` is within 0.4 min of its budget.

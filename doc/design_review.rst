@@ -44,7 +44,8 @@ Findings of the first review
      - high
      - One power at bands 0 and 7 in ``twotone``, two powers at band 3 only in ``twotone_check``.
      - ``lna/benches/twotone.sp`` (six transients) and ``twotone_check.sp`` (two). A run of ``.ci/run`` held to two
-       cores took 5.6 minutes in all, 2.7 of them for the LNA's sign-off (``doc/corners.rst``).
+       cores, with the LNA signed after extraction, took 23.9 minutes in all, 17.8 of them for the LNA's sign-off
+       (``doc/corners.rst``).
    * - DR5
      - At -35 dBm per tone the stage-2 drain swing reaches 90 % of its bias, so the IIP3 fit uses a compressed
        point.
