@@ -89,7 +89,7 @@ def clusters(boxes, gap):
         a = boxes[i]
         for j in order[position + 1:]:
             b = boxes[j]
-            if b.left - a.right > gap and b.left - a.right > 0 and b.left > a.right + gap:
+            if b.left > a.right + gap:
                 break
             if (a.width(), a.height()) != (b.width(), b.height()):
                 continue

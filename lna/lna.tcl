@@ -103,7 +103,6 @@ set first [dict get $spiral_probe xl1]
 lassign [centre [dict get $first pins D1]] lead_x
 set d1_x [landing_x [dict get $cascode_x D1] {*}[lrange [dict get $spans D1] 0 1] D1 [dict get $track_y D1]]
 set origin1 [primitives::snap [expr {$d1_x - $lead_x}]]
-set second [dict get $spiral_probe xl2]
 set width1 [expr {[lindex [dict get $first bbox] 2] - [lindex [dict get $first bbox] 0]}]
 set origin2 [primitives::snap [expr {$origin1 + $width1 + 2.0}]]
 
@@ -125,7 +124,6 @@ proc drop {x from to} {
 
 # a lead's end, turned up to TopMetal2 where it is on TopMetal1
 proc lead_end {pin} {
-    global stack_size
     lassign $pin x1 y1 x2 y2 layer
     set x [expr {($x1 + $x2) / 2.0}]
     if {$layer eq "metal6"} {
@@ -161,12 +159,11 @@ stack_up $d2_x [dict get $track_y D2]
 # the ring's bottom side down to the VSS rail, clear of every stub and lead
 set ring_side [primitives::ring_side $ring bottom]
 lassign $ring_side rx1 ry1 rx2 ry2
-set taken [list $d1_x $d2_x [lindex [lead_end [dict get $placed xl2 pins D2]] 0]]
+set taken [list $d1_x $d2_x [lindex [centre [dict get $placed xl2 pins D2]] 0]]
 foreach name {xl1 xl2} {
     lappend taken [lindex [centre [dict get $placed $name pins VDD]] 0]
 }
 set vss_y [dict get $track_y VSS]
-set ties {}
 foreach wish [list [expr {$rx1 + 30.0}] [expr {$rx2 - 30.0}]] {
     set x [landing_x $wish [expr {$rx1 + 5.0}] [expr {$rx2 - 5.0}] VSS $vss_y]
     while {[lsearch -exact [lmap other $taken {expr {abs($other - $x) < 10.0}}] 1] >= 0} {
