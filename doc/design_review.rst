@@ -116,7 +116,8 @@ path was built, and its effect was simulated.
      - The corner crossings are run with each block's shortest bench (``op``, ``load``), which cannot see S11, gain,
        NF, mu or phase margin failing at ss with bcs passives or at ff and 85 C.
      - Every bench with a binding limit is run at each crossing, once and outside CI.
-     - Not built (``unbuilt:study:corner_crossings``).
+     - Not built (``unbuilt:study:corner_crossings``). The crossing of ss transistors with bcs passives at 85 C and
+       1.14 V already fails the normal gain at band 7 (``doc/corners.rst``).
    * - SR3
      - With bypass-I taken as M2 off and M2s on, S21 can read 23, -17 and -57 dB, which meets gain_step_db and
        bypass1_margin_db while the receiver is deaf in both bypass modes.
@@ -165,9 +166,9 @@ with single-stage ngspice decks of the kit's PSP models.
        device turned on beside M2 raises M1's drain and its current by 15.5 %.
      - Each cascode is an array of equal units that a mode moves between the load and the dump side, and the M1
        replica is one M1 finger under one cascode finger on the same gate line.
-     - ``lna/lna.spice``. Row idd_ma is met on the schematic in every mode and corner, and the supply current moves
-       by less than 10 uA between modes. The band plan takes gm1, Cgs and Cgd from the stage at its own bias (gm1
-       46.2 mS at tt, 42.2 at ss_hot and 50.3 at ff_cold).
+     - ``lna/lna.spice``. Row idd_ma is met in every mode and corner, on the schematic and after extraction. The
+       band plan takes gm1, Cgs and Cgd from the stage at its own bias (gm1 46.2 mS at tt, 42.2 at ss_hot and 50.3
+       at ff_cold).
    * - TR3
      - The bypass gain moves one for one with the normal gain over corners and bands, so a 6 dB window on the
        absolute bypass gain can fail while the mode works.

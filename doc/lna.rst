@@ -181,7 +181,10 @@ M1's current halves, which the fault ``finger_count_halved`` uses.
      - 0.367
 
 The bias, replicas and switches take 0.40 mA at tt. The currents above come from the operating point of the ``op``
-bench's circuit in normal mode with band 3's codes. IDD moves by less than 10 uA between modes.
+bench's circuit in normal mode with band 3's codes. IDD rises slightly from normal mode to bypass-II. In
+``signoff run signoff/lna.toml`` of commit 3dfb6f5, ``op`` on the extracted block at band 3's codes reads 12.1425,
+12.1570 and 12.1621 mA in normal mode, bypass-I and bypass-II at tt (19.6 uA apart), 11.7639 to 11.7888 mA at
+ss_hot (24.9 uA) and 12.5654 to 12.5783 mA at ff_cold (12.9 uA).
 
 Band plan
 ---------
@@ -748,6 +751,11 @@ the spirals' extracted capacitance above the model's), which gives Lg = 6.1 nH, 
 codes 5 4 3 2 2 1 0 0. R1 went from 7/2 um (84 ohm) to 7/2.8 um (114 ohm) for about 1.3 dB of stage-1 gain. The
 figures below are that run's, after extraction at every corner.
 
+They hold with VDD and VSS ideal at the block's pins, VSS common with the ground of the RF ports and of the Ls
+return, and Lg and Ls at exactly 6.1 nH and 1 nH. No supply or ground inductance and no tolerance of Lg or Ls is
+allowed for, although the block has no supply decoupling of its own, both load spirals return to VDD and M3's source
+is on VSS.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
@@ -797,13 +805,20 @@ figures below are that run's, after extraction at every corner.
      - device probe
      - 27.9 %
 
-Two rows stay open in ``signoff/pending``. In bypass-II at band 0 the extracted input reflects slightly more than it
-receives from 8.9 to 10 GHz (``|S11|`` = 1.0004), so mu falls below 1 there. The extraction added capacitance at LS
+Two rows stay open in ``signoff/pending``. At band 0 mu falls below 1 in every mode, normal mode included, at every
+corner, so 9 of the row's 18 points fail (least -1.178 at ss_hot in bypass-II). The row judges bands 0 and 7 only.
+Bands 1 and 2 fail as well: ``signoff sim signoff/lna.toml stability`` at commit 3dfb6f5, run at every band, reads mu
+under 1 in every mode at band 1 at every corner and at band 2 at tt and ff_cold (least -1.181 at ss_hot, band 1,
+bypass-II), while bands 3 to 7 hold. A copy of those decks that also writes mu and ``|S11|`` at each of the sweep's
+points (40 a decade) puts the failing points of bands 0 and 1 at 8.4 to 10 GHz at ff_cold, 8.9 to 10 GHz at tt and 9.4
+GHz alone at ss_hot, with ``|S11|`` at most 1.0007. The sweep ends at 10 GHz. The extraction added capacitance at LS
 and between M1's drain and source (38 fF), and with the 1 nH bond wire a capacitive source turns the input resistance
-negative far above the band. No fix was tried. The swing row reads M3's drain current from a device probe
-(``lna/benches/swing.sp``, split from ``twotone.sp`` so that the IIP3 is read on the extracted block), and the
-extracted netlist does not name M3. On the schematic with the new R1 it reads 33.1 to 35.7 %, and the extracted
-stage-1 gain is about 1.1 dB lower than the schematic's, so the extracted swing is estimated near 31 %.
+negative far above the band. No fix is drawn.
+
+The swing row reads M3's drain current from a device probe (``lna/benches/swing.sp``, split from ``twotone.sp`` so
+that the IIP3 is read on the extracted block), and the extracted netlist does not name M3. On the schematic with the
+new R1 it reads 33.1 to 35.7 %, and the extracted stage-1 gain is about 1.1 dB lower than the schematic's, so the
+extracted swing is estimated near 31 %.
 
 All five faults are caught in that run. ``finger_count_halved`` halves M1 in ``lna/lna.spice`` and in
 ``lna/lna_parts.tcl`` alike and fails s11_db and gain_db after extraction, ``bypass1_dead`` fails bypass1_step_db,
