@@ -7,38 +7,12 @@ The crossings that the ranges also allow (ss at -40 C, ff at 85 C with the suppl
 with wcs passives, sf and fs) are to be run once outside CI, with every bench that carries a binding row.
 
 One crossing already fails the normal gain. With ss transistors, res and cap bcs, 85 C and 1.14 V, the least S21 over
-band 7 (Cex code 0, load code 0) is 19.81 dB against the 20 dB limit. The loss follows the rppd corner, because R1,
-the rppd that sets the stage-1 gain, is at its low value there (rppd at 234 ohm/sq at bcs against 286 ohm/sq at wcs).
-The figures come from ``signoff sim`` of the ``sp`` bench on the extracted block of commit 3dfb6f5, with
-``signoff/lna.toml`` and one corner added for each case, in normal mode with the bench's 50 ohm ports, Lg, bond wire
-and pads.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - band 7, ss transistors, 85 C
-     - supply
-     - least S21
-   * - res and cap wcs (ss_hot)
-     - 1.14 V
-     - 20.34 dB
-   * - res and cap bcs
-     - 1.14 V
-     - 19.81 dB
-   * - res and cap bcs
-     - 1.2 V
-     - 20.07 dB
-   * - res bcs, cap wcs
-     - 1.14 V
-     - 19.57 dB
-   * - res wcs, cap bcs
-     - 1.14 V
-     - 20.59 dB
-
-Bands 0 to 6 hold the gain at that crossing (least 20.20 dB at band 6), and S11 and NF hold at every band (at worst
--11.20 dB and 2.32 dB, both at band 7). The rest of the study is not run, and its row in ``signoff/pending`` is
-``unbuilt:study:corner_crossings``.
+band 7 (Cex code 0, load code 0) is 19.81 dB against the 20 dB limit, where ss_hot reads 20.34 dB. The loss follows
+the rppd corner, because R1, which sets the stage-1 gain, is at its low value there: with bcs resistors alone the band
+reads 19.57 dB, and with bcs capacitors alone 20.59 dB. Bands 0 to 6 hold the gain (least 20.20 dB), and S11 and NF
+hold at every band. The figures come from ``signoff sim`` of the ``sp`` bench on the extracted block of commit
+3dfb6f5, with ``signoff/lna.toml`` and one corner added for each case. The rest of the study is not run, and its row
+in ``signoff/pending`` is ``unbuilt:study:corner_crossings``.
 
 CI time
 -------

@@ -116,8 +116,7 @@ path was built, and its effect was simulated.
      - The corner crossings are run with each block's shortest bench (``op``, ``load``), which cannot see S11, gain,
        NF, mu or phase margin failing at ss with bcs passives or at ff and 85 C.
      - Every bench with a binding limit is run at each crossing, once and outside CI.
-     - Not built (``unbuilt:study:corner_crossings``). The crossing of ss transistors with bcs passives at 85 C and
-       1.14 V already fails the normal gain at band 7 (``doc/corners.rst``).
+     - Not built (``unbuilt:study:corner_crossings``).
    * - SR3
      - With bypass-I taken as M2 off and M2s on, S21 can read 23, -17 and -57 dB, which meets gain_step_db and
        bypass1_margin_db while the receiver is deaf in both bypass modes.

@@ -181,10 +181,9 @@ M1's current halves, which the fault ``finger_count_halved`` uses.
      - 0.367
 
 The bias, replicas and switches take 0.40 mA at tt. The currents above come from the operating point of the ``op``
-bench's circuit in normal mode with band 3's codes. IDD rises slightly from normal mode to bypass-II. In
-``signoff run signoff/lna.toml`` of commit 3dfb6f5, ``op`` on the extracted block at band 3's codes reads 12.1425,
-12.1570 and 12.1621 mA in normal mode, bypass-I and bypass-II at tt (19.6 uA apart), 11.7639 to 11.7888 mA at
-ss_hot (24.9 uA) and 12.5654 to 12.5783 mA at ff_cold (12.9 uA).
+bench's circuit in normal mode with band 3's codes. IDD rises from normal mode to bypass-II by 19.6 uA at tt, 24.9 uA
+at ss_hot and 12.9 uA at ff_cold (``op`` on the extracted block in ``signoff run signoff/lna.toml`` of commit
+3dfb6f5).
 
 Band plan
 ---------
@@ -807,13 +806,11 @@ is on VSS.
 
 Two rows stay open in ``signoff/pending``. At band 0 mu falls below 1 in every mode, normal mode included, at every
 corner, so 9 of the row's 18 points fail (least -1.178 at ss_hot in bypass-II). The row judges bands 0 and 7 only.
-Bands 1 and 2 fail as well: ``signoff sim signoff/lna.toml stability`` at commit 3dfb6f5, run at every band, reads mu
-under 1 in every mode at band 1 at every corner and at band 2 at tt and ff_cold (least -1.181 at ss_hot, band 1,
-bypass-II), while bands 3 to 7 hold. A copy of those decks that also writes mu and ``|S11|`` at each of the sweep's
-points (40 a decade) puts the failing points of bands 0 and 1 at 8.4 to 10 GHz at ff_cold, 8.9 to 10 GHz at tt and 9.4
-GHz alone at ss_hot, with ``|S11|`` at most 1.0007. The sweep ends at 10 GHz. The extraction added capacitance at LS
-and between M1's drain and source (38 fF), and with the 1 nH bond wire a capacitive source turns the input resistance
-negative far above the band. No fix is drawn.
+Band 1 at every corner and band 2 at tt and ff_cold fail as well (``signoff sim signoff/lna.toml stability`` at every
+band, commit 3dfb6f5), while bands 3 to 7 hold. The failing points lie between 8.4 GHz and the sweep's end at 10 GHz,
+where the input reflects slightly more than it receives. The extraction added capacitance at LS and between M1's drain
+and source (38 fF), and with the 1 nH bond wire a capacitive source turns the input resistance negative far above the
+band. No fix is drawn.
 
 The swing row reads M3's drain current from a device probe (``lna/benches/swing.sp``, split from ``twotone.sp`` so
 that the IIP3 is read on the extracted block), and the extracted netlist does not name M3. On the schematic with the
